@@ -1,0 +1,86 @@
+comparator offset and decision delay
+
+.param vcm=0.9
+.param vdiff=0
+.param vfirst=-20m
+
+vsupply vdd 0 {vdd}
+vground vss 0 0
+
+* strobe through a kit inverter pair, like the stage's pseb driver
+vstrobe strobe_src 0 pulse(0 {vdd} 5n 1n 1n 6n 20n)
+rstrobe strobe_src strobe_in 50
+xbuf1p strobe_mid strobe_in vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbuf1n strobe_mid strobe_in vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbuf2p clk strobe_mid vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbuf2n clk strobe_mid vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* first strobe sets the latch to the opposite state, the second one decides
+vinp srcp 0 pwl(0 {vcm+vfirst/2} 13n {vcm+vfirst/2} 14n {vcm+vdiff/2})
+vinn srcn 0 pwl(0 {vcm-vfirst/2} 13n {vcm-vfirst/2} 14n {vcm-vdiff/2})
+rinp srcp inp 300
+rinn srcn inn 300
+* estimated wire load
+cwirep inp 0 50f
+cwiren inn 0 50f
+
+xdut inp inn clk q qb vdd vss comparator
+
+* dac driver input, estimated
+cloadq q 0 20f
+cloadqb qb 0 20f
+
+.control
+save v(q) v(qb) v(clk)
+set lo = -20e-3
+set hi = 20e-3
+let count = 0
+while count < 10
+  let middle = ($lo + $hi) / 2
+  set mid = "$&middle"
+  alterparam vdiff = $mid
+  reset
+  tran 20p 34n
+  meas tran qend find v(q) at=33n
+  if qend > 0.9
+    set hi = $mid
+  else
+    set lo = $mid
+  end
+  destroy tran1
+  setplot const
+  let threshold = ($lo + $hi) / 2
+  let count = count + 1
+end
+let offset = threshold * 1000
+echo "offset_mv = $&offset"
+
+* 1 mV above the trip point, q rises; 1 mV below, qb rises
+let vtest = threshold + 1e-3
+set vt = "$&vtest"
+alterparam vdiff = $vt
+alterparam vfirst = -20m
+reset
+tran 10p 34n
+meas tran tstrobe when v(clk)=0.9 rise=2
+meas tran tq when v(q)=0.9 rise=1 td=20n
+let up = (tq - tstrobe) * 1e9
+set delay_up = "$&up"
+destroy all
+setplot const
+
+let vtest = threshold - 1e-3
+set vt = "$&vtest"
+alterparam vdiff = $vt
+alterparam vfirst = 20m
+reset
+tran 10p 34n
+meas tran tstrobe when v(clk)=0.9 rise=2
+meas tran tqb when v(qb)=0.9 rise=1 td=20n
+let delay = (tqb - tstrobe) * 1e9
+if $delay_up > delay
+  let delay = $delay_up
+end
+echo "delay_ns = $&delay"
+.endc
+.end

@@ -1,0 +1,149 @@
+arapipecal residue settling, each stage kind, next-stage and ring-bus loads
+.include $ROOT/spice/stage.spice
+
+* supplies and references
+vsup vdd 0 {vdd}
+vcm_src vcm_s 0 0.9
+rcm vcm_s vcm 2
+vrp_src vrp_s 0 1.2
+rrp vrp_s vrefp 2
+vrn_src vrn_s 0 0.6
+rrn vrn_s vrefn 2
+vrst_src rst_s 0 pwl(0 {vdd} 20n {vdd} 21n 0)
+rrst rst_s rst 50
+
+* clock with the fourth amplify phase held 300 ns, so its end is the settled value
+vclk_src clk_s 0 pwl(0 0 5n 0 6n {vdd} 55n {vdd} 56n 0 105n 0 106n {vdd} 155n {vdd} 156n 0
++ 205n 0 206n {vdd} 255n {vdd} 256n 0 305n 0 306n {vdd} 355n {vdd} 356n 0 655n 0 656n {vdd} 705n {vdd} 706n 0)
+rclk clk_s clk 50
+xclock clk p1 p1e p2 p2e vdd 0 clock_gen
+xbias1 vdd 0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12 bias
+xbias2 vdd 0 ib13 ib14 ib15 ib16 ib17 ib18 ib19 ib20 ib21 ib22 ib23 ib24 bias
+
+* input near full scale through 50 ohm: residue about 0.6 V differential
+vin_p in_ps 0 1.195
+vin_n in_ns 0 0.605
+rin1p in_ps in1p 50
+rin1n in_ns in1n 50
+rin2p in_ps in2p 50
+rin2n in_ns in2n 50
+rin3p in_ps in3p 50
+rin3n in_ns in3n 50
+rin4p in_ps in4p 50
+rin4n in_ns in4n 50
+rin5p in_ps in5p 50
+rin5n in_ns in5n 50
+rin6p in_ps in6p 50
+rin6n in_ns in6n 50
+
+* next-stage load: stage 1, stage 2, unit
+xd1 in1p in1n o1p o1n b1 p1 p1e p2 p2e 0 0 rst sw1 0 0 0 0 ib1 vcm vrefp vrefn vdd 0 stage_s1
+xl1 o1p o1n vcm vcm l1p l1n lb1 p2 p2e p1 p1e 0 0 rst lsw1 0 0 0 0 0 ib2 vcm vrefp vrefn vdd 0 stage_s2
+xm1 vcm vcm o1p o1n m1p m1n 0 vdd 0 inmux
+xt1 o1p o1n r1p r1n 0 vdd 0 tgate2
+xd2 in2p in2n vcm vcm o2p o2n b2 p1 p1e p2 p2e 0 0 rst sw2 0 0 0 0 0 ib3 vcm vrefp vrefn vdd 0 stage_s2
+xl2 o2p o2n vcm vcm l2p l2n lb2 p2 p2e p1 p1e 0 0 rst lsw2 0 0 0 0 0 ib4 vcm vrefp vrefn vdd 0 stage_unit
+xm2 vcm vcm o2p o2n m2p m2n 0 vdd 0 inmux
+xt2 o2p o2n r2p r2n 0 vdd 0 tgate2
+xd3 in3p in3n vcm vcm o3p o3n b3 p1 p1e p2 p2e 0 0 rst sw3 0 0 0 0 0 ib5 vcm vrefp vrefn vdd 0 stage_unit
+xl3 o3p o3n vcm vcm l3p l3n lb3 p2 p2e p1 p1e 0 0 rst lsw3 0 0 0 0 0 ib6 vcm vrefp vrefn vdd 0 stage_unit
+xm3 vcm vcm o3p o3n m3p m3n 0 vdd 0 inmux
+xt3 o3p o3n r3p r3n 0 vdd 0 tgate2
+
+* ring-bus load: the next stage takes its bypass, the tap is on and spare A samples the bus
+xd4 in4p in4n o4p o4n b4 p1 p1e p2 p2e 0 0 rst sw4 0 0 0 0 ib7 vcm vrefp vrefn vdd 0 stage_s1
+xl4 o4p o4n vcm vcm l4p l4n lb4 p2 p2e p1 p1e 0 0 rst lsw4 vdd 0 0 0 0 ib8 vcm vrefp vrefn vdd 0 stage_s2
+xm4 vcm vcm o4p o4n m4p m4n 0 vdd 0 inmux
+xt4 o4p o4n ring4p ring4n vdd vdd 0 tgate2
+xoff4a vcm vcm ring4p ring4n 0 vdd 0 tgate2
+xoff4b vcm vcm ring4p ring4n 0 vdd 0 tgate2
+xoff4c vcm vcm ring4p ring4n 0 vdd 0 tgate2
+xoff4d vcm vcm ring4p ring4n 0 vdd 0 tgate2
+xoff4e vcm vcm ring4p ring4n 0 vdd 0 tgate2
+xoff4f vcm vcm ring4p ring4n 0 vdd 0 tgate2
+xoff4g vcm vcm ring4p ring4n 0 vdd 0 tgate2
+xoff4h vcm vcm ring4p ring4n 0 vdd 0 tgate2
+xoff4i vcm vcm ring4p ring4n 0 vdd 0 tgate2
+cw4p ring4p 0 60f
+cw4n ring4n 0 60f
+xa4 vcm vcm ring4p ring4n a4p a4n ab4 p2 p2e p1 p1e 0 0 rst asw4 vdd 0 0 0 0 ib9 vcm vrefp vrefn vdd 0 stage_unit
+
+xd5 in5p in5n vcm vcm o5p o5n b5 p1 p1e p2 p2e 0 0 rst sw5 0 0 0 0 0 ib10 vcm vrefp vrefn vdd 0 stage_s2
+xl5 o5p o5n vcm vcm l5p l5n lb5 p2 p2e p1 p1e 0 0 rst lsw5 vdd 0 0 0 0 ib11 vcm vrefp vrefn vdd 0 stage_unit
+xm5 vcm vcm o5p o5n m5p m5n 0 vdd 0 inmux
+xt5 o5p o5n ring5p ring5n vdd vdd 0 tgate2
+xoff5a vcm vcm ring5p ring5n 0 vdd 0 tgate2
+xoff5b vcm vcm ring5p ring5n 0 vdd 0 tgate2
+xoff5c vcm vcm ring5p ring5n 0 vdd 0 tgate2
+xoff5d vcm vcm ring5p ring5n 0 vdd 0 tgate2
+xoff5e vcm vcm ring5p ring5n 0 vdd 0 tgate2
+xoff5f vcm vcm ring5p ring5n 0 vdd 0 tgate2
+xoff5g vcm vcm ring5p ring5n 0 vdd 0 tgate2
+xoff5h vcm vcm ring5p ring5n 0 vdd 0 tgate2
+xoff5i vcm vcm ring5p ring5n 0 vdd 0 tgate2
+cw5p ring5p 0 60f
+cw5n ring5n 0 60f
+xa5 vcm vcm ring5p ring5n a5p a5n ab5 p2 p2e p1 p1e 0 0 rst asw5 vdd 0 0 0 0 ib12 vcm vrefp vrefn vdd 0 stage_unit
+
+xd6 in6p in6n vcm vcm o6p o6n b6 p1 p1e p2 p2e 0 0 rst sw6 0 0 0 0 0 ib13 vcm vrefp vrefn vdd 0 stage_unit
+xl6 o6p o6n vcm vcm l6p l6n lb6 p2 p2e p1 p1e 0 0 rst lsw6 vdd 0 0 0 0 ib14 vcm vrefp vrefn vdd 0 stage_unit
+xm6 vcm vcm o6p o6n m6p m6n 0 vdd 0 inmux
+xt6 o6p o6n ring6p ring6n vdd vdd 0 tgate2
+xoff6a vcm vcm ring6p ring6n 0 vdd 0 tgate2
+xoff6b vcm vcm ring6p ring6n 0 vdd 0 tgate2
+xoff6c vcm vcm ring6p ring6n 0 vdd 0 tgate2
+xoff6d vcm vcm ring6p ring6n 0 vdd 0 tgate2
+xoff6e vcm vcm ring6p ring6n 0 vdd 0 tgate2
+xoff6f vcm vcm ring6p ring6n 0 vdd 0 tgate2
+xoff6g vcm vcm ring6p ring6n 0 vdd 0 tgate2
+xoff6h vcm vcm ring6p ring6n 0 vdd 0 tgate2
+xoff6i vcm vcm ring6p ring6n 0 vdd 0 tgate2
+cw6p ring6p 0 60f
+cw6n ring6n 0 60f
+xa6 vcm vcm ring6p ring6n a6p a6n ab6 p2 p2e p1 p1e 0 0 rst asw6 vdd 0 0 0 0 ib15 vcm vrefp vrefn vdd 0 stage_unit
+
+.save v(p2) v(o1p) v(o1n) v(o2p) v(o2n) v(o3p) v(o3n) v(o4p) v(o4n) v(o5p) v(o5n) v(o6p) v(o6n)
+.tran 0.05n 700n
+.control
+run
+meas tran start when v(p2)=0.8 rise=4
+let t40 = start + 40n
+let tend = start + 280n
+meas tran early1 find v(o1p,o1n) at=$&t40
+meas tran late1 find v(o1p,o1n) at=$&tend
+let error_s1_next_pct = 100 * abs(early1 - late1) / abs(late1)
+echo "error_pct = $&error_s1_next_pct"
+echo "error_s1_next_pct = $&error_s1_next_pct"
+echo "residue_s1_next_v = $&late1"
+meas tran early2 find v(o2p,o2n) at=$&t40
+meas tran late2 find v(o2p,o2n) at=$&tend
+let error_s2_next_pct = 100 * abs(early2 - late2) / abs(late2)
+echo "error_pct = $&error_s2_next_pct"
+echo "error_s2_next_pct = $&error_s2_next_pct"
+echo "residue_s2_next_v = $&late2"
+meas tran early3 find v(o3p,o3n) at=$&t40
+meas tran late3 find v(o3p,o3n) at=$&tend
+let error_unit_next_pct = 100 * abs(early3 - late3) / abs(late3)
+echo "error_pct = $&error_unit_next_pct"
+echo "error_unit_next_pct = $&error_unit_next_pct"
+echo "residue_unit_next_v = $&late3"
+meas tran early4 find v(o4p,o4n) at=$&t40
+meas tran late4 find v(o4p,o4n) at=$&tend
+let error_s1_ring_pct = 100 * abs(early4 - late4) / abs(late4)
+echo "error_pct = $&error_s1_ring_pct"
+echo "error_s1_ring_pct = $&error_s1_ring_pct"
+echo "residue_s1_ring_v = $&late4"
+meas tran early5 find v(o5p,o5n) at=$&t40
+meas tran late5 find v(o5p,o5n) at=$&tend
+let error_s2_ring_pct = 100 * abs(early5 - late5) / abs(late5)
+echo "error_pct = $&error_s2_ring_pct"
+echo "error_s2_ring_pct = $&error_s2_ring_pct"
+echo "residue_s2_ring_v = $&late5"
+meas tran early6 find v(o6p,o6n) at=$&t40
+meas tran late6 find v(o6p,o6n) at=$&tend
+let error_unit_ring_pct = 100 * abs(early6 - late6) / abs(late6)
+echo "error_pct = $&error_unit_ring_pct"
+echo "error_unit_ring_pct = $&error_unit_ring_pct"
+echo "residue_unit_ring_v = $&late6"
+.endc
+.end

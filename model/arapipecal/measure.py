@@ -1,0 +1,114 @@
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def _finite(name, values):
+    array = np.asarray(values, dtype=float)
+    if array.size == 0:
+        raise MeasureError(f"{name} is empty")
+    if not np.all(np.isfinite(array)):
+        raise MeasureError(f"{name} holds a value that is not a number")
+    return array
+
+
+def stage_params(r_zero_plus, r_zero_minus, r_ref_plus, r_ref_minus, vref):
+    """Gain, DAC step and output offset of a 1-bit stage from its four forced-bit residues.
+
+    r = G x - s D + o, with a zero input under s = +1 and s = -1, and a reference input of
+    +Vref on Cf under s = +1 and -Vref under s = -1.
+    """
+    r0p, r0m, rrp, rrm = _finite("residues", [r_zero_plus, r_zero_minus, r_ref_plus, r_ref_minus])
+    if not vref > 0:
+        raise MeasureError("vref must be positive")
+    dac_step = (r0m - r0p) / 2
+    offset = (r0m + r0p) / 2
+    settled_gain = ((rrp - r0p) + (r0m - rrm)) / 2 / vref
+    gain = settled_gain + dac_step / vref
+    if not (1.0 < gain < 2.5 and 0.5 * vref < dac_step < 1.2 * vref):
+        raise MeasureError(f"stage parameters out of range: G = {gain:.4f}, D = {dac_step:.4f} V")
+    return {"gain": gain, "dac_step": dac_step, "offset": offset, "k": settled_gain}
+
+
+def weights(stages, vref):
+    """w_j = D_j / (G_1 ... G_j) in units of Vref, and the offset term sum o_j / (G_1 ... G_j)."""
+    if len(stages) == 0:
+        raise MeasureError("no stages")
+    product = 1.0
+    out = []
+    offset_term = 0.0
+    for stage in stages:
+        product *= stage["gain"]
+        out.append(stage["dac_step"] / vref / product)
+        offset_term += stage["offset"] / vref / product
+    return np.array(out), offset_term
+
+
+def align_bits(times, traces, first_strobe, period, samples, threshold):
+    """Bits as +1/-1, one row a sample, one column a stage.
+
+    Stage k (from 0) resolves sample n half a period after stage k-1, so its bit is read a
+    quarter period after its own strobe at first_strobe + n period + k period / 2.
+    """
+    times = _finite("times", times)
+    if np.any(np.diff(times) < 0):
+        raise MeasureError("times are not increasing")
+    if period <= 0 or samples <= 0:
+        raise MeasureError("period and samples must be positive")
+    bits = np.empty((samples, len(traces)), dtype=int)
+    for stage, trace in enumerate(traces):
+        trace = _finite(f"trace of stage {stage + 1}", trace)
+        if trace.shape != times.shape:
+            raise MeasureError(f"trace of stage {stage + 1} does not match the time axis")
+        read = first_strobe + np.arange(samples) * period + stage * period / 2 + period / 4
+        if read[0] < times[0] or read[-1] > times[-1]:
+            raise MeasureError(f"the record does not cover the reads of stage {stage + 1}")
+        level = np.interp(read, times, trace)
+        bits[:, stage] = np.where(level > threshold, 1, -1)
+    return bits
+
+
+def encode(bits, weight, offset_term=0.0):
+    """Input estimate in units of Vref: sum of s_j w_j less the stages' offset term."""
+    bits = np.asarray(bits)
+    weight = _finite("weights", weight)
+    if bits.ndim != 2 or bits.shape[1] != weight.size:
+        raise MeasureError("bits and weights disagree in stage count")
+    if not np.all(np.isin(bits, (-1, 1))):
+        raise MeasureError("bits must be +1 or -1")
+    return bits @ weight - offset_term
+
+
+def spectrum(samples):
+    samples = _finite("samples", samples)
+    if samples.ndim != 1 or samples.size < 8:
+        raise MeasureError("a record needs at least 8 samples")
+    power = np.abs(np.fft.rfft(samples - samples.mean())) ** 2
+    power[0] = 0.0
+    return power
+
+
+def sndr_db(samples, signal_bin):
+    """SNDR of a coherent record: the signal bin against every other bin but DC."""
+    power = spectrum(samples)
+    if not 0 < signal_bin < power.size - 1:
+        raise MeasureError("signal bin outside the first Nyquist zone")
+    signal = power[signal_bin]
+    rest = power.sum() - signal
+    if rest <= 0:
+        return float("inf")
+    return float(10 * np.log10(signal / rest))
+
+
+def sfdr_db(samples, signal_bin):
+    """Signal against the largest other bin but DC."""
+    power = spectrum(samples)
+    if not 0 < signal_bin < power.size - 1:
+        raise MeasureError("signal bin outside the first Nyquist zone")
+    others = np.delete(power, [0, signal_bin])
+    spur = others.max()
+    if spur <= 0:
+        return float("inf")
+    return float(10 * np.log10(power[signal_bin] / spur))

@@ -1,0 +1,70 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def environment():
+    try:
+        return {
+            "header": Path(os.environ["SIGNOFF_HEADER"]),
+            "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+            "dir": Path(os.environ["SIGNOFF_DIR"]),
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "corner": os.environ["SIGNOFF_CORNER"],
+        }
+    except KeyError as missing:
+        raise SimulationError(f"not run by signoff: {missing} is unset") from None
+
+
+def deck(title, env, includes, body):
+    lines = [title, f".include {env['header']}", f".include {env['netlist']}"]
+    lines += [f".include {Path(path).resolve()}" for path in includes]
+    return "\n".join(lines + [body, ".end", ""])
+
+
+def start(name, text, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    log = open(folder / f"{name}.log", "w")
+    process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=log,
+                               stderr=subprocess.STDOUT)
+    process.deck_name = name
+    process.log_path = folder / f"{name}.log"
+    return process
+
+
+def finish(process):
+    code = process.wait()
+    text = process.log_path.read_text(errors="replace")
+    bad = [line for line in text.splitlines()
+           if re.search(r"\berror\b|doAnalyses|failed|Timestep too small", line, re.I)
+           and "no error" not in line.lower()]
+    if code != 0 or bad:
+        tail = "\n".join(text.splitlines()[-20:])
+        raise SimulationError(f"{process.deck_name} failed (exit {code}):\n" + "\n".join(bad[:5]) + "\n" + tail)
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def read_wrdata(path, columns):
+    """ngspice wrdata: a time and a value column for each vector."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * columns:
+        raise SimulationError(f"{path} has {data.shape[1]} columns, expected {2 * columns}")
+    if not np.all(np.isfinite(data)):
+        raise SimulationError(f"{path} holds a value that is not a number")
+    return data[:, 0], [data[:, 2 * k + 1] for k in range(columns)]

@@ -1,0 +1,63 @@
+* arapipecal stages: one subcircuit a stage kind
+
+.subckt stage_s1 vinp vinn voutp voutn bit qs qse qa qae rm swin rst swap
++ zero ref frc fval ib vcm vrefp vrefn vdd vss
+xphase qs qse qa qae rm swin rst swap ps psb pse pseb pa pab vdd vss phase_sel
+xbootp vinp bsp bfp sin sinb vdd vss bootstrap_switch
+xbootn vinn bsn bfn sin sinb vdd vss bootstrap_switch
+xmdac bsp bfp bsn bfn voutp voutn xp xn ps psb pse pseb pa pab bit frc fval zero ref
++ vcm vrefp vrefn vdd vss sin sinb mdac_s1
+xota xn xp voutp voutn vcm ps pa ib vdd vss ota_s1
+xcomp vinp vinn pseb bit bitb vdd vss comparator
+
+* wire load estimates
+cw_outp voutp vss 30f
+cw_outn voutn vss 30f
+cw_xp xp vss 10f
+cw_xn xn vss 10f
+cw_bit bit vss 5f
+cw_ps ps vss 20f
+cw_pa pa vss 20f
+.ends
+
+.subckt stage_s2 vinp vinn vbypp vbypn voutp voutn bit qs qse qa qae rm swin rst swap
++ byp zero ref frc fval ib vcm vrefp vrefn vdd vss
+xphase qs qse qa qae rm swin rst swap ps psb pse pseb pa pab vdd vss phase_sel
+xmux vinp vinn vbypp vbypn selp seln byp vdd vss inmux
+xmdac selp seln voutp voutn xp xn ps psb pse pseb pa pab bit frc fval zero ref
++ vcm vrefp vrefn vdd vss mdac_s2
+xota xn xp voutp voutn vcm ps pa ib vdd vss ota_s2
+xcomp selp seln pseb bit bitb vdd vss comparator
+
+* wire load estimates
+cw_outp voutp vss 20f
+cw_outn voutn vss 20f
+cw_selp selp vss 10f
+cw_seln seln vss 10f
+cw_xp xp vss 5f
+cw_xn xn vss 5f
+cw_bit bit vss 5f
+cw_ps ps vss 15f
+cw_pa pa vss 15f
+.ends
+
+.subckt stage_unit vinp vinn vbypp vbypn voutp voutn bit qs qse qa qae rm swin rst swap
++ byp zero ref frc fval ib vcm vrefp vrefn vdd vss
+xphase qs qse qa qae rm swin rst swap ps psb pse pseb pa pab vdd vss phase_sel
+xmux vinp vinn vbypp vbypn selp seln byp vdd vss inmux
+xmdac selp seln voutp voutn xp xn ps psb pse pseb pa pab bit frc fval zero ref
++ vcm vrefp vrefn vdd vss mdac_unit
+xota xn xp voutp voutn vcm ps pa ib vdd vss ota_unit
+xcomp selp seln pseb bit bitb vdd vss comparator
+
+* wire load estimates
+cw_outp voutp vss 15f
+cw_outn voutn vss 15f
+cw_selp selp vss 8f
+cw_seln seln vss 8f
+cw_xp xp vss 4f
+cw_xn xn vss 4f
+cw_bit bit vss 5f
+cw_ps ps vss 10f
+cw_pa pa vss 10f
+.ends

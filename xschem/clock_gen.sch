@@ -1,0 +1,320 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=clk}
+C {devices/opin.sym} -400 40 0 0 {name=p2 lab=p1}
+C {devices/opin.sym} -400 80 0 0 {name=p3 lab=p1e}
+C {devices/opin.sym} -400 120 0 0 {name=p4 lab=p2}
+C {devices/opin.sym} -400 160 0 0 {name=p5 lab=p2e}
+C {devices/iopin.sym} -400 200 0 0 {name=p6 lab=vdd}
+C {devices/iopin.sym} -400 240 0 0 {name=p7 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=Minbufp W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l1 lab=clkb}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=clk}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l3 lab=vdd}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
+T {input buffers: sharpen the 1 ns bench edge} -60 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 0 0 0 {name=Minbufn W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 -30 0 1 {name=l5 lab=clkb}
+C {devices/lab_pin.sym} 240 0 0 0 {name=l6 lab=clk}
+C {devices/lab_pin.sym} 280 30 0 1 {name=l7 lab=vss}
+C {devices/lab_pin.sym} 280 0 0 1 {name=l8 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 520 0 0 0 {name=Minbuftp W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 540 30 0 1 {name=l9 lab=clkt}
+C {devices/lab_pin.sym} 500 0 0 0 {name=l10 lab=clkb}
+C {devices/lab_pin.sym} 540 -30 0 1 {name=l11 lab=vdd}
+C {devices/lab_pin.sym} 540 0 0 1 {name=l12 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 780 0 0 0 {name=Minbuftn W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 800 -30 0 1 {name=l13 lab=clkt}
+C {devices/lab_pin.sym} 760 0 0 0 {name=l14 lab=clkb}
+C {devices/lab_pin.sym} 800 30 0 1 {name=l15 lab=vss}
+C {devices/lab_pin.sym} 800 0 0 1 {name=l16 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 0 0 0 {name=Mgate1pa W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 30 0 1 {name=l17 lab=start1}
+C {devices/lab_pin.sym} 1020 0 0 0 {name=l18 lab=clkt}
+C {devices/lab_pin.sym} 1060 -30 0 1 {name=l19 lab=vdd}
+C {devices/lab_pin.sym} 1060 0 0 1 {name=l20 lab=vdd}
+T {entry nand: waits for the other phase to fall} 980 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 0 0 0 {name=Mgate1pb W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 30 0 1 {name=l21 lab=start1}
+C {devices/lab_pin.sym} 1280 0 0 0 {name=l22 lab=hold1}
+C {devices/lab_pin.sym} 1320 -30 0 1 {name=l23 lab=vdd}
+C {devices/lab_pin.sym} 1320 0 0 1 {name=l24 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 0 0 0 {name=Mgate1na W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 -30 0 1 {name=l25 lab=start1}
+C {devices/lab_pin.sym} 1540 0 0 0 {name=l26 lab=clkt}
+C {devices/lab_pin.sym} 1580 30 0 1 {name=l27 lab=gate1_mid}
+C {devices/lab_pin.sym} 1580 0 0 1 {name=l28 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1820 0 0 0 {name=Mgate1nb W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1840 -30 0 1 {name=l29 lab=gate1_mid}
+C {devices/lab_pin.sym} 1800 0 0 0 {name=l30 lab=hold1}
+C {devices/lab_pin.sym} 1840 30 0 1 {name=l31 lab=vss}
+C {devices/lab_pin.sym} 1840 0 0 1 {name=l32 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=Mdelay1_1p W=0.84 L=0.4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 290 0 1 {name=l33 lab=delay1_1}
+C {devices/lab_pin.sym} -20 260 0 0 {name=l34 lab=start1}
+C {devices/lab_pin.sym} 20 230 0 1 {name=l35 lab=vdd}
+C {devices/lab_pin.sym} 20 260 0 1 {name=l36 lab=vdd}
+T {delay to early tap: long L sets non-overlap} -60 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 260 0 0 {name=Mdelay1_1n W=0.42 L=0.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 230 0 1 {name=l37 lab=delay1_1}
+C {devices/lab_pin.sym} 240 260 0 0 {name=l38 lab=start1}
+C {devices/lab_pin.sym} 280 290 0 1 {name=l39 lab=vss}
+C {devices/lab_pin.sym} 280 260 0 1 {name=l40 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 520 260 0 0 {name=Mdelay1_2p W=0.84 L=0.4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 540 290 0 1 {name=l41 lab=delay1_2}
+C {devices/lab_pin.sym} 500 260 0 0 {name=l42 lab=delay1_1}
+C {devices/lab_pin.sym} 540 230 0 1 {name=l43 lab=vdd}
+C {devices/lab_pin.sym} 540 260 0 1 {name=l44 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 780 260 0 0 {name=Mdelay1_2n W=0.42 L=0.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 800 230 0 1 {name=l45 lab=delay1_2}
+C {devices/lab_pin.sym} 760 260 0 0 {name=l46 lab=delay1_1}
+C {devices/lab_pin.sym} 800 290 0 1 {name=l47 lab=vss}
+C {devices/lab_pin.sym} 800 260 0 1 {name=l48 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 260 0 0 {name=Mdelay1_3p W=0.84 L=0.4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 290 0 1 {name=l49 lab=delay1_3}
+C {devices/lab_pin.sym} 1020 260 0 0 {name=l50 lab=delay1_2}
+C {devices/lab_pin.sym} 1060 230 0 1 {name=l51 lab=vdd}
+C {devices/lab_pin.sym} 1060 260 0 1 {name=l52 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 260 0 0 {name=Mdelay1_3n W=0.42 L=0.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 230 0 1 {name=l53 lab=delay1_3}
+C {devices/lab_pin.sym} 1280 260 0 0 {name=l54 lab=delay1_2}
+C {devices/lab_pin.sym} 1320 290 0 1 {name=l55 lab=vss}
+C {devices/lab_pin.sym} 1320 260 0 1 {name=l56 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 260 0 0 {name=Mdelay1_4p W=0.84 L=0.7 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 290 0 1 {name=l57 lab=delay1_4}
+C {devices/lab_pin.sym} 1540 260 0 0 {name=l58 lab=delay1_3}
+C {devices/lab_pin.sym} 1580 230 0 1 {name=l59 lab=vdd}
+C {devices/lab_pin.sym} 1580 260 0 1 {name=l60 lab=vdd}
+T {early to late tap: long L sets early lead} 1500 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1820 260 0 0 {name=Mdelay1_4n W=0.42 L=0.7 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1840 230 0 1 {name=l61 lab=delay1_4}
+C {devices/lab_pin.sym} 1800 260 0 0 {name=l62 lab=delay1_3}
+C {devices/lab_pin.sym} 1840 290 0 1 {name=l63 lab=vss}
+C {devices/lab_pin.sym} 1840 260 0 1 {name=l64 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 520 0 0 {name=Mdelay1_5p W=0.84 L=0.7 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 550 0 1 {name=l65 lab=delay1_5}
+C {devices/lab_pin.sym} -20 520 0 0 {name=l66 lab=delay1_4}
+C {devices/lab_pin.sym} 20 490 0 1 {name=l67 lab=vdd}
+C {devices/lab_pin.sym} 20 520 0 1 {name=l68 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 260 520 0 0 {name=Mdelay1_5n W=0.42 L=0.7 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 490 0 1 {name=l69 lab=delay1_5}
+C {devices/lab_pin.sym} 240 520 0 0 {name=l70 lab=delay1_4}
+C {devices/lab_pin.sym} 280 550 0 1 {name=l71 lab=vss}
+C {devices/lab_pin.sym} 280 520 0 1 {name=l72 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 520 520 0 0 {name=Mlate1pa W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 540 550 0 1 {name=l73 lab=phaseb1}
+C {devices/lab_pin.sym} 500 520 0 0 {name=l74 lab=delay1_5}
+C {devices/lab_pin.sym} 540 490 0 1 {name=l75 lab=vdd}
+C {devices/lab_pin.sym} 540 520 0 1 {name=l76 lab=vdd}
+T {output nand: tied input matches the early gate} 460 570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 780 520 0 0 {name=Mlate1pb W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 800 550 0 1 {name=l77 lab=phaseb1}
+C {devices/lab_pin.sym} 760 520 0 0 {name=l78 lab=vdd}
+C {devices/lab_pin.sym} 800 490 0 1 {name=l79 lab=vdd}
+C {devices/lab_pin.sym} 800 520 0 1 {name=l80 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 520 0 0 {name=Mlate1na W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 490 0 1 {name=l81 lab=phaseb1}
+C {devices/lab_pin.sym} 1020 520 0 0 {name=l82 lab=delay1_5}
+C {devices/lab_pin.sym} 1060 550 0 1 {name=l83 lab=late1_mid}
+C {devices/lab_pin.sym} 1060 520 0 1 {name=l84 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 520 0 0 {name=Mlate1nb W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 490 0 1 {name=l85 lab=late1_mid}
+C {devices/lab_pin.sym} 1280 520 0 0 {name=l86 lab=vdd}
+C {devices/lab_pin.sym} 1320 550 0 1 {name=l87 lab=vss}
+C {devices/lab_pin.sym} 1320 520 0 1 {name=l88 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 520 0 0 {name=Mearly1pa W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 550 0 1 {name=l89 lab=earlyb1}
+C {devices/lab_pin.sym} 1540 520 0 0 {name=l90 lab=delay1_5}
+C {devices/lab_pin.sym} 1580 490 0 1 {name=l91 lab=vdd}
+C {devices/lab_pin.sym} 1580 520 0 1 {name=l92 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1820 520 0 0 {name=Mearly1pb W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1840 550 0 1 {name=l93 lab=earlyb1}
+C {devices/lab_pin.sym} 1800 520 0 0 {name=l94 lab=delay1_3}
+C {devices/lab_pin.sym} 1840 490 0 1 {name=l95 lab=vdd}
+C {devices/lab_pin.sym} 1840 520 0 1 {name=l96 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 780 0 0 {name=Mearly1na W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 750 0 1 {name=l97 lab=earlyb1}
+C {devices/lab_pin.sym} -20 780 0 0 {name=l98 lab=delay1_5}
+C {devices/lab_pin.sym} 20 810 0 1 {name=l99 lab=early1_mid}
+C {devices/lab_pin.sym} 20 780 0 1 {name=l100 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 260 780 0 0 {name=Mearly1nb W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 750 0 1 {name=l101 lab=early1_mid}
+C {devices/lab_pin.sym} 240 780 0 0 {name=l102 lab=delay1_3}
+C {devices/lab_pin.sym} 280 810 0 1 {name=l103 lab=vss}
+C {devices/lab_pin.sym} 280 780 0 1 {name=l104 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 520 780 0 0 {name=Mdrive1p W=8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 540 810 0 1 {name=l105 lab=p1}
+C {devices/lab_pin.sym} 500 780 0 0 {name=l106 lab=phaseb1}
+C {devices/lab_pin.sym} 540 750 0 1 {name=l107 lab=vdd}
+C {devices/lab_pin.sym} 540 780 0 1 {name=l108 lab=vdd}
+T {drivers: 0.2 ns edges into 150 fF} 460 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 780 0 0 {name=Mdrive1n W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 800 750 0 1 {name=l109 lab=p1}
+C {devices/lab_pin.sym} 760 780 0 0 {name=l110 lab=phaseb1}
+C {devices/lab_pin.sym} 800 810 0 1 {name=l111 lab=vss}
+C {devices/lab_pin.sym} 800 780 0 1 {name=l112 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 780 0 0 {name=Mdrivee1p W=8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 810 0 1 {name=l113 lab=p1e}
+C {devices/lab_pin.sym} 1020 780 0 0 {name=l114 lab=earlyb1}
+C {devices/lab_pin.sym} 1060 750 0 1 {name=l115 lab=vdd}
+C {devices/lab_pin.sym} 1060 780 0 1 {name=l116 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 780 0 0 {name=Mdrivee1n W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 750 0 1 {name=l117 lab=p1e}
+C {devices/lab_pin.sym} 1280 780 0 0 {name=l118 lab=earlyb1}
+C {devices/lab_pin.sym} 1320 810 0 1 {name=l119 lab=vss}
+C {devices/lab_pin.sym} 1320 780 0 1 {name=l120 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 780 0 0 {name=Msense1p W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 810 0 1 {name=l121 lab=hold2}
+C {devices/lab_pin.sym} 1540 780 0 0 {name=l122 lab=p1}
+C {devices/lab_pin.sym} 1580 750 0 1 {name=l123 lab=vdd}
+C {devices/lab_pin.sym} 1580 780 0 1 {name=l124 lab=vdd}
+T {feedback from the driven output, so wire load adds to non-overlap} 1500 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1820 780 0 0 {name=Msense1n W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1840 750 0 1 {name=l125 lab=hold2}
+C {devices/lab_pin.sym} 1800 780 0 0 {name=l126 lab=p1}
+C {devices/lab_pin.sym} 1840 810 0 1 {name=l127 lab=vss}
+C {devices/lab_pin.sym} 1840 780 0 1 {name=l128 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1040 0 0 {name=Mgate2pa W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1070 0 1 {name=l129 lab=start2}
+C {devices/lab_pin.sym} -20 1040 0 0 {name=l130 lab=clkb}
+C {devices/lab_pin.sym} 20 1010 0 1 {name=l131 lab=vdd}
+C {devices/lab_pin.sym} 20 1040 0 1 {name=l132 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 260 1040 0 0 {name=Mgate2pb W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 1070 0 1 {name=l133 lab=start2}
+C {devices/lab_pin.sym} 240 1040 0 0 {name=l134 lab=hold2}
+C {devices/lab_pin.sym} 280 1010 0 1 {name=l135 lab=vdd}
+C {devices/lab_pin.sym} 280 1040 0 1 {name=l136 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 520 1040 0 0 {name=Mgate2na W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 540 1010 0 1 {name=l137 lab=start2}
+C {devices/lab_pin.sym} 500 1040 0 0 {name=l138 lab=clkb}
+C {devices/lab_pin.sym} 540 1070 0 1 {name=l139 lab=gate2_mid}
+C {devices/lab_pin.sym} 540 1040 0 1 {name=l140 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 780 1040 0 0 {name=Mgate2nb W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 800 1010 0 1 {name=l141 lab=gate2_mid}
+C {devices/lab_pin.sym} 760 1040 0 0 {name=l142 lab=hold2}
+C {devices/lab_pin.sym} 800 1070 0 1 {name=l143 lab=vss}
+C {devices/lab_pin.sym} 800 1040 0 1 {name=l144 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 1040 0 0 {name=Mdelay2_1p W=0.84 L=0.4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 1070 0 1 {name=l145 lab=delay2_1}
+C {devices/lab_pin.sym} 1020 1040 0 0 {name=l146 lab=start2}
+C {devices/lab_pin.sym} 1060 1010 0 1 {name=l147 lab=vdd}
+C {devices/lab_pin.sym} 1060 1040 0 1 {name=l148 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 1040 0 0 {name=Mdelay2_1n W=0.42 L=0.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 1010 0 1 {name=l149 lab=delay2_1}
+C {devices/lab_pin.sym} 1280 1040 0 0 {name=l150 lab=start2}
+C {devices/lab_pin.sym} 1320 1070 0 1 {name=l151 lab=vss}
+C {devices/lab_pin.sym} 1320 1040 0 1 {name=l152 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 1040 0 0 {name=Mdelay2_2p W=0.84 L=0.4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 1070 0 1 {name=l153 lab=delay2_2}
+C {devices/lab_pin.sym} 1540 1040 0 0 {name=l154 lab=delay2_1}
+C {devices/lab_pin.sym} 1580 1010 0 1 {name=l155 lab=vdd}
+C {devices/lab_pin.sym} 1580 1040 0 1 {name=l156 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1820 1040 0 0 {name=Mdelay2_2n W=0.42 L=0.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1840 1010 0 1 {name=l157 lab=delay2_2}
+C {devices/lab_pin.sym} 1800 1040 0 0 {name=l158 lab=delay2_1}
+C {devices/lab_pin.sym} 1840 1070 0 1 {name=l159 lab=vss}
+C {devices/lab_pin.sym} 1840 1040 0 1 {name=l160 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1300 0 0 {name=Mdelay2_3p W=0.84 L=0.4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1330 0 1 {name=l161 lab=delay2_3}
+C {devices/lab_pin.sym} -20 1300 0 0 {name=l162 lab=delay2_2}
+C {devices/lab_pin.sym} 20 1270 0 1 {name=l163 lab=vdd}
+C {devices/lab_pin.sym} 20 1300 0 1 {name=l164 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 260 1300 0 0 {name=Mdelay2_3n W=0.42 L=0.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 1270 0 1 {name=l165 lab=delay2_3}
+C {devices/lab_pin.sym} 240 1300 0 0 {name=l166 lab=delay2_2}
+C {devices/lab_pin.sym} 280 1330 0 1 {name=l167 lab=vss}
+C {devices/lab_pin.sym} 280 1300 0 1 {name=l168 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 520 1300 0 0 {name=Mdelay2_4p W=0.84 L=0.7 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 540 1330 0 1 {name=l169 lab=delay2_4}
+C {devices/lab_pin.sym} 500 1300 0 0 {name=l170 lab=delay2_3}
+C {devices/lab_pin.sym} 540 1270 0 1 {name=l171 lab=vdd}
+C {devices/lab_pin.sym} 540 1300 0 1 {name=l172 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 780 1300 0 0 {name=Mdelay2_4n W=0.42 L=0.7 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 800 1270 0 1 {name=l173 lab=delay2_4}
+C {devices/lab_pin.sym} 760 1300 0 0 {name=l174 lab=delay2_3}
+C {devices/lab_pin.sym} 800 1330 0 1 {name=l175 lab=vss}
+C {devices/lab_pin.sym} 800 1300 0 1 {name=l176 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 1300 0 0 {name=Mdelay2_5p W=0.84 L=0.7 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 1330 0 1 {name=l177 lab=delay2_5}
+C {devices/lab_pin.sym} 1020 1300 0 0 {name=l178 lab=delay2_4}
+C {devices/lab_pin.sym} 1060 1270 0 1 {name=l179 lab=vdd}
+C {devices/lab_pin.sym} 1060 1300 0 1 {name=l180 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 1300 0 0 {name=Mdelay2_5n W=0.42 L=0.7 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 1270 0 1 {name=l181 lab=delay2_5}
+C {devices/lab_pin.sym} 1280 1300 0 0 {name=l182 lab=delay2_4}
+C {devices/lab_pin.sym} 1320 1330 0 1 {name=l183 lab=vss}
+C {devices/lab_pin.sym} 1320 1300 0 1 {name=l184 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 1300 0 0 {name=Mlate2pa W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 1330 0 1 {name=l185 lab=phaseb2}
+C {devices/lab_pin.sym} 1540 1300 0 0 {name=l186 lab=delay2_5}
+C {devices/lab_pin.sym} 1580 1270 0 1 {name=l187 lab=vdd}
+C {devices/lab_pin.sym} 1580 1300 0 1 {name=l188 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1820 1300 0 0 {name=Mlate2pb W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1840 1330 0 1 {name=l189 lab=phaseb2}
+C {devices/lab_pin.sym} 1800 1300 0 0 {name=l190 lab=vdd}
+C {devices/lab_pin.sym} 1840 1270 0 1 {name=l191 lab=vdd}
+C {devices/lab_pin.sym} 1840 1300 0 1 {name=l192 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1560 0 0 {name=Mlate2na W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1530 0 1 {name=l193 lab=phaseb2}
+C {devices/lab_pin.sym} -20 1560 0 0 {name=l194 lab=delay2_5}
+C {devices/lab_pin.sym} 20 1590 0 1 {name=l195 lab=late2_mid}
+C {devices/lab_pin.sym} 20 1560 0 1 {name=l196 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 260 1560 0 0 {name=Mlate2nb W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 1530 0 1 {name=l197 lab=late2_mid}
+C {devices/lab_pin.sym} 240 1560 0 0 {name=l198 lab=vdd}
+C {devices/lab_pin.sym} 280 1590 0 1 {name=l199 lab=vss}
+C {devices/lab_pin.sym} 280 1560 0 1 {name=l200 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 520 1560 0 0 {name=Mearly2pa W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 540 1590 0 1 {name=l201 lab=earlyb2}
+C {devices/lab_pin.sym} 500 1560 0 0 {name=l202 lab=delay2_5}
+C {devices/lab_pin.sym} 540 1530 0 1 {name=l203 lab=vdd}
+C {devices/lab_pin.sym} 540 1560 0 1 {name=l204 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 780 1560 0 0 {name=Mearly2pb W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 800 1590 0 1 {name=l205 lab=earlyb2}
+C {devices/lab_pin.sym} 760 1560 0 0 {name=l206 lab=delay2_3}
+C {devices/lab_pin.sym} 800 1530 0 1 {name=l207 lab=vdd}
+C {devices/lab_pin.sym} 800 1560 0 1 {name=l208 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1560 0 0 {name=Mearly2na W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 1530 0 1 {name=l209 lab=earlyb2}
+C {devices/lab_pin.sym} 1020 1560 0 0 {name=l210 lab=delay2_5}
+C {devices/lab_pin.sym} 1060 1590 0 1 {name=l211 lab=early2_mid}
+C {devices/lab_pin.sym} 1060 1560 0 1 {name=l212 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 1560 0 0 {name=Mearly2nb W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 1530 0 1 {name=l213 lab=early2_mid}
+C {devices/lab_pin.sym} 1280 1560 0 0 {name=l214 lab=delay2_3}
+C {devices/lab_pin.sym} 1320 1590 0 1 {name=l215 lab=vss}
+C {devices/lab_pin.sym} 1320 1560 0 1 {name=l216 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 1560 0 0 {name=Mdrive2p W=8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 1590 0 1 {name=l217 lab=p2}
+C {devices/lab_pin.sym} 1540 1560 0 0 {name=l218 lab=phaseb2}
+C {devices/lab_pin.sym} 1580 1530 0 1 {name=l219 lab=vdd}
+C {devices/lab_pin.sym} 1580 1560 0 1 {name=l220 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1820 1560 0 0 {name=Mdrive2n W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1840 1530 0 1 {name=l221 lab=p2}
+C {devices/lab_pin.sym} 1800 1560 0 0 {name=l222 lab=phaseb2}
+C {devices/lab_pin.sym} 1840 1590 0 1 {name=l223 lab=vss}
+C {devices/lab_pin.sym} 1840 1560 0 1 {name=l224 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1820 0 0 {name=Mdrivee2p W=8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1850 0 1 {name=l225 lab=p2e}
+C {devices/lab_pin.sym} -20 1820 0 0 {name=l226 lab=earlyb2}
+C {devices/lab_pin.sym} 20 1790 0 1 {name=l227 lab=vdd}
+C {devices/lab_pin.sym} 20 1820 0 1 {name=l228 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 260 1820 0 0 {name=Mdrivee2n W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 1790 0 1 {name=l229 lab=p2e}
+C {devices/lab_pin.sym} 240 1820 0 0 {name=l230 lab=earlyb2}
+C {devices/lab_pin.sym} 280 1850 0 1 {name=l231 lab=vss}
+C {devices/lab_pin.sym} 280 1820 0 1 {name=l232 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 520 1820 0 0 {name=Msense2p W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 540 1850 0 1 {name=l233 lab=hold1}
+C {devices/lab_pin.sym} 500 1820 0 0 {name=l234 lab=p2}
+C {devices/lab_pin.sym} 540 1790 0 1 {name=l235 lab=vdd}
+C {devices/lab_pin.sym} 540 1820 0 1 {name=l236 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 780 1820 0 0 {name=Msense2n W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 800 1790 0 1 {name=l237 lab=hold1}
+C {devices/lab_pin.sym} 760 1820 0 0 {name=l238 lab=p2}
+C {devices/lab_pin.sym} 800 1850 0 1 {name=l239 lab=vss}
+C {devices/lab_pin.sym} 800 1820 0 1 {name=l240 lab=vss}
