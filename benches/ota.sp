@@ -43,13 +43,12 @@ rphs phs_src phs 50
 vpha pha_src 0 {vdd}
 rpha pha_src pha 50
 
-* constant-gm reference: 10 uA at 27 C, 0.55 of that at -40 C
-.param ibias = 10u
-.func ibias_at(t) {ibias*(1 + 0.0067*(t - 27))}
+* reference currents from the bias cell
+vdd_bias vdd_bias 0 {vdd}
+xbias vdd_bias 0 ib_s1 ib_s2 ib_unit ib_last ib_spare1 ib_spare2 ib_spare3 ib_spare4 ib_spare5 ib_spare6 ib_spare7 ib_spare8 bias
 
 * stage 1 into stage 2
 vdd_s1 vdd_s1 0 {vdd}
-bib_s1 ib_s1 0 i = ibias_at(temper)
 xota_s1 sump_s1 sumn_s1 xp_s1 xn_s1 vcm phs pha ib_s1 vdd_s1 0 ota_s1
 vtp_s1 yp_s1 xp_s1 dc 0 ac 0
 vtn_s1 xn_s1 yn_s1 dc 0 ac 0
@@ -68,7 +67,6 @@ ckn_s1 sumn_s1 0 1e-21
 
 * stage 2 into a unit stage
 vdd_s2 vdd_s2 0 {vdd}
-bib_s2 ib_s2 0 i = ibias_at(temper)
 xota_s2 sump_s2 sumn_s2 xp_s2 xn_s2 vcm phs pha ib_s2 vdd_s2 0 ota_s2
 vtp_s2 yp_s2 xp_s2 dc 0 ac 0
 vtn_s2 xn_s2 yn_s2 dc 0 ac 0
@@ -87,7 +85,6 @@ ckn_s2 sumn_s2 0 1e-21
 
 * unit stage into a unit stage
 vdd_unit vdd_unit 0 {vdd}
-bib_unit ib_unit 0 i = ibias_at(temper)
 xota_unit sump_unit sumn_unit xp_unit xn_unit vcm phs pha ib_unit vdd_unit 0 ota_unit
 vtp_unit yp_unit xp_unit dc 0 ac 0
 vtn_unit xn_unit yn_unit dc 0 ac 0
@@ -106,7 +103,6 @@ ckn_unit sumn_unit 0 1e-21
 
 * stage 10, unloaded
 vdd_last vdd_last 0 {vdd}
-bib_last ib_last 0 i = ibias_at(temper)
 xota_last sump_last sumn_last xp_last xn_last vcm phs pha ib_last vdd_last 0 ota_unit
 vtp_last yp_last xp_last dc 0 ac 0
 vtn_last xn_last yn_last dc 0 ac 0

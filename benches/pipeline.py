@@ -16,8 +16,11 @@ VREF = 0.6
 SAMPLES = 32
 SIGNAL_BIN = 13
 AMPLITUDE_DBFS = -1.0
-WARMUP = 3
-LATENCY = 6
+WARMUP = 2
+LATENCY = 5
+# largest step: 0.1 ns gave the same residues within 50 uV at three times the run time
+TSTEP = "1n"
+SOLVER = ".option klu"
 INCLUDES = [ROOT / "spice/stage.spice", ROOT / "spice/adc_core.spice"]
 
 CONTROLS = (["rm%d" % k for k in range(1, 11)] + ["tap%d" % k for k in range(1, 11)]
@@ -43,7 +46,15 @@ rrst rst_s rst 50
 # forced-bit cases in the order they are run, repeated; the second round is used
 CASES = [("zero", 1), ("zero", 0), ("ref", 1), ("ref", 0)]
 ROUNDS = 2
-FIRST_CASE_PERIOD = 2
+FIRST_CASE_PERIOD = 4
+# The CMFB gate of each OTA floats at DC, so the operating point leaves it at 0 V; start it near
+# its switched steady state, which the first periods then refine.
+CMFB_START = 0.7
+CORE_STAGES = ["xs%d" % k for k in range(1, 11)] + ["xsa", "xsb"]
+
+
+def cmfb_start(instances):
+    return "\n".join(f".ic v({name}.xota.cmfb)={CMFB_START}" for name in instances)
 
 
 def pwl(levels, changes, vdd):
@@ -86,19 +97,21 @@ def stage_deck(kind, env):
                f"ib1 vcm vrefp vrefn vdd 0 stage_{kind}")
     load = (f"xload outp outn vcm vcm loadp loadn loadbit {load_phases} 0 0 rst loadswap 0 0 0 0 0 "
             f"ib2 vcm vrefp vrefn vdd 0 {load_kind}")
-    meas = "\n".join(f"meas tran r{i} find v(outp,outn) at={t:.6e}" for i, (_, _, t) in enumerate(reads))
+    meas = "let residue = v(outp) - v(outn)\n" + "\n".join(f"meas tran r{i} find residue at={t:.6e}" for i, (_, _, t) in enumerate(reads))
     echo = "\n".join(f'echo "r{i} = $&r{i}"' for i in range(len(reads)))
     body = f"""{SUPPLIES}
 xclock clk p1 p1e p2 p2e vdd 0 clock_gen
 xbias vdd 0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 iba ibb bias
 {dut}
 {load}
+{cmfb_start(["xdut", "xload"])}
 vfrc frc 0 {vdd}
 vzero zero 0 {pwl(zero, zero_t, vdd)}
 vref ref 0 {pwl(ref, ref_t, vdd)}
 vfval fval 0 {pwl(fval, fval_t, vdd)}
 .save v(outp) v(outn)
-.tran 0.1n {periods * PERIOD * 1e9:.0f}n
+{SOLVER}
+.tran {TSTEP} {periods * PERIOD * 1e9:.0f}n
 .control
 set num_threads=1
 run
@@ -119,23 +132,31 @@ def stage_result(figures, reads):
                                 values[("ref", 1)], values[("ref", 0)], VREF)
 
 
-def pipeline_deck(env):
+def core_deck(env, title, periods, controls=None, extra_saves=""):
+    """adc_core from a 50 ohm sine source; controls maps a control port to its PWL source."""
+    controls = controls or {}
+    unknown = set(controls) - set(CONTROLS)
+    if unknown:
+        raise ngspice.SimulationError(f"no such control port: {sorted(unknown)}")
     vdd = env["vdd"]
     amplitude = VREF * 10 ** (AMPLITUDE_DBFS / 20) / 2
     frequency = SIGNAL_BIN / SAMPLES / PERIOD
-    periods = WARMUP + SAMPLES + LATENCY
     stop = periods * PERIOD + CLOCK_DELAY
     ports = ("vinp vinn clk rst vcm vrefp vrefn b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 ba bb "
-             + " ".join("0" for _ in CONTROLS) + " vdd 0")
-    bits = " ".join(f"v(b{k})" for k in range(1, 11))
+             + " ".join(name if name in controls else "0" for name in CONTROLS) + " vdd 0")
+    sources = "\n".join(f"v{name} {name} 0 {line}" for name, line in controls.items())
+    bits = " ".join(f"v(b{k})" for k in range(1, 11)) + " v(ba) v(bb)"
     body = f"""{SUPPLIES}
 vinp_src inp_s 0 sin(0.9 {amplitude:.6f} {frequency:.6e} 0 0 0)
 rinp inp_s vinp 50
 vinn_src inn_s 0 sin(0.9 {-amplitude:.6f} {frequency:.6e} 0 0 0)
 rinn inn_s vinn 50
+{sources}
 xadc {ports} adc_core
-.save {bits} i(vsup)
-.tran 0.1n {stop * 1e9:.0f}n
+{cmfb_start("xadc." + name for name in CORE_STAGES)}
+.save {bits} i(vsup) {extra_saves}
+{SOLVER}
+.tran {TSTEP} {stop * 1e9:.0f}n
 .control
 set num_threads=1
 run
@@ -144,30 +165,40 @@ let power_mw = -supply_current * {vdd} * 1000
 echo "power_mw = $&power_mw"
 wrdata bits.txt {bits}
 .endc"""
-    return ngspice.deck("arapipecal whole pipeline, coherent record", env, INCLUDES, body)
+    return ngspice.deck(title, env, INCLUDES, body)
+
+
+def stage_runs(env, work):
+    runs = {}
+    for kind in ("s1", "s2", "unit"):
+        text, reads = stage_deck(kind, env)
+        runs[kind] = (ngspice.start(f"stage_{kind}", text, work), reads)
+    return runs
+
+
+def stage_figures(runs):
+    params = {kind: stage_result(ngspice.finish(run), reads) for kind, (run, reads) in runs.items()}
+    for kind, value in params.items():
+        print(f"gain_{kind} = {value['gain']:.5f}")
+        print(f"dac_step_{kind}_mv = {value['dac_step'] * 1e3:.3f}")
+        print(f"offset_{kind}_mv = {value['offset'] * 1e3:.3f}")
+    return [params["s1"], params["s2"]] + [params["unit"]] * 8, params["unit"]
 
 
 def main():
     env = ngspice.environment()
     work = env["dir"] / "pipeline"
     began = time.time()
-    core = ngspice.start("pipeline", pipeline_deck(env), work)
-    stage_runs = {}
-    for kind in ("s1", "s2", "unit"):
-        text, reads = stage_deck(kind, env)
-        stage_runs[kind] = (ngspice.start(f"stage_{kind}", text, work), reads)
-    params = {kind: stage_result(ngspice.finish(run), reads) for kind, (run, reads) in stage_runs.items()}
-    for kind, value in params.items():
-        print(f"gain_{kind} = {value['gain']:.5f}")
-        print(f"dac_step_{kind}_mv = {value['dac_step'] * 1e3:.3f}")
-        print(f"offset_{kind}_mv = {value['offset'] * 1e3:.3f}")
+    core = ngspice.start("pipeline", core_deck(env, "arapipecal whole pipeline, coherent record",
+                                              WARMUP + SAMPLES + LATENCY), work)
+    stages, _ = stage_figures(stage_runs(env, work))
     figures = ngspice.finish(core)
     if "power_mw" not in figures:
         raise ngspice.SimulationError("the pipeline run printed no power")
 
-    stages = [params["s1"], params["s2"]] + [params["unit"]] * 8
     weight, offset_term = measure.weights(stages, VREF)
-    times, traces = ngspice.read_wrdata(work / "bits.txt", 10)
+    times, traces = ngspice.read_wrdata(work / "bits.txt", 12)
+    traces = traces[:10]
     first_strobe = CLOCK_DELAY + WARMUP * PERIOD + PERIOD / 2
     bits = measure.align_bits(times, traces, first_strobe, PERIOD, SAMPLES, env["vdd"] / 2)
     estimate = measure.encode(bits, weight, offset_term)

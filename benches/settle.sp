@@ -102,45 +102,70 @@ cw6p ring6p 0 60f
 cw6n ring6n 0 60f
 xa6 vcm vcm ring6p ring6n a6p a6n ab6 p2 p2e p1 p1e 0 0 rst asw6 vdd 0 0 0 0 ib15 vcm vrefp vrefn vdd 0 stage_unit
 
+
+* CMFB gates float at DC: start them near their switched steady state
+.ic v(xd1.xota.cmfb)=0.7
+.ic v(xl1.xota.cmfb)=0.7
+.ic v(xd2.xota.cmfb)=0.7
+.ic v(xl2.xota.cmfb)=0.7
+.ic v(xd3.xota.cmfb)=0.7
+.ic v(xl3.xota.cmfb)=0.7
+.ic v(xd4.xota.cmfb)=0.7
+.ic v(xl4.xota.cmfb)=0.7
+.ic v(xd5.xota.cmfb)=0.7
+.ic v(xl5.xota.cmfb)=0.7
+.ic v(xd6.xota.cmfb)=0.7
+.ic v(xl6.xota.cmfb)=0.7
+.ic v(xa4.xota.cmfb)=0.7
+.ic v(xa5.xota.cmfb)=0.7
+.ic v(xa6.xota.cmfb)=0.7
+
 .save v(p2) v(o1p) v(o1n) v(o2p) v(o2n) v(o3p) v(o3n) v(o4p) v(o4n) v(o5p) v(o5n) v(o6p) v(o6n)
-.tran 0.05n 700n
+.option klu
+.tran 0.5n 700n
 .control
 run
 meas tran start when v(p2)=0.8 rise=4
 let t40 = start + 40n
 let tend = start + 280n
-meas tran early1 find v(o1p,o1n) at=$&t40
-meas tran late1 find v(o1p,o1n) at=$&tend
+let residue1 = v(o1p) - v(o1n)
+meas tran early1 find residue1 at=$&t40
+meas tran late1 find residue1 at=$&tend
 let error_s1_next_pct = 100 * abs(early1 - late1) / abs(late1)
 echo "error_pct = $&error_s1_next_pct"
 echo "error_s1_next_pct = $&error_s1_next_pct"
 echo "residue_s1_next_v = $&late1"
-meas tran early2 find v(o2p,o2n) at=$&t40
-meas tran late2 find v(o2p,o2n) at=$&tend
+let residue2 = v(o2p) - v(o2n)
+meas tran early2 find residue2 at=$&t40
+meas tran late2 find residue2 at=$&tend
 let error_s2_next_pct = 100 * abs(early2 - late2) / abs(late2)
 echo "error_pct = $&error_s2_next_pct"
 echo "error_s2_next_pct = $&error_s2_next_pct"
 echo "residue_s2_next_v = $&late2"
-meas tran early3 find v(o3p,o3n) at=$&t40
-meas tran late3 find v(o3p,o3n) at=$&tend
+let residue3 = v(o3p) - v(o3n)
+meas tran early3 find residue3 at=$&t40
+meas tran late3 find residue3 at=$&tend
 let error_unit_next_pct = 100 * abs(early3 - late3) / abs(late3)
 echo "error_pct = $&error_unit_next_pct"
 echo "error_unit_next_pct = $&error_unit_next_pct"
 echo "residue_unit_next_v = $&late3"
-meas tran early4 find v(o4p,o4n) at=$&t40
-meas tran late4 find v(o4p,o4n) at=$&tend
+let residue4 = v(o4p) - v(o4n)
+meas tran early4 find residue4 at=$&t40
+meas tran late4 find residue4 at=$&tend
 let error_s1_ring_pct = 100 * abs(early4 - late4) / abs(late4)
 echo "error_pct = $&error_s1_ring_pct"
 echo "error_s1_ring_pct = $&error_s1_ring_pct"
 echo "residue_s1_ring_v = $&late4"
-meas tran early5 find v(o5p,o5n) at=$&t40
-meas tran late5 find v(o5p,o5n) at=$&tend
+let residue5 = v(o5p) - v(o5n)
+meas tran early5 find residue5 at=$&t40
+meas tran late5 find residue5 at=$&tend
 let error_s2_ring_pct = 100 * abs(early5 - late5) / abs(late5)
 echo "error_pct = $&error_s2_ring_pct"
 echo "error_s2_ring_pct = $&error_s2_ring_pct"
 echo "residue_s2_ring_v = $&late5"
-meas tran early6 find v(o6p,o6n) at=$&t40
-meas tran late6 find v(o6p,o6n) at=$&tend
+let residue6 = v(o6p) - v(o6n)
+meas tran early6 find residue6 at=$&t40
+meas tran late6 find residue6 at=$&tend
 let error_unit_ring_pct = 100 * abs(early6 - late6) / abs(late6)
 echo "error_pct = $&error_unit_ring_pct"
 echo "error_unit_ring_pct = $&error_unit_ring_pct"

@@ -46,27 +46,32 @@ def weights(stages, vref):
     return np.array(out), offset_term
 
 
+def read_bit(times, trace, read_times, threshold, name="trace"):
+    """+1 where the trace lies above the threshold at each read time, else -1."""
+    times = _finite("times", times)
+    trace = _finite(name, trace)
+    read_times = _finite("read times", read_times)
+    if np.any(np.diff(times) < 0):
+        raise MeasureError("times are not increasing")
+    if trace.shape != times.shape:
+        raise MeasureError(f"{name} does not match the time axis")
+    if read_times.min() < times[0] or read_times.max() > times[-1]:
+        raise MeasureError(f"the record does not cover the reads of {name}")
+    return np.where(np.interp(read_times, times, trace) > threshold, 1, -1)
+
+
 def align_bits(times, traces, first_strobe, period, samples, threshold):
     """Bits as +1/-1, one row a sample, one column a stage.
 
     Stage k (from 0) resolves sample n half a period after stage k-1, so its bit is read a
     quarter period after its own strobe at first_strobe + n period + k period / 2.
     """
-    times = _finite("times", times)
-    if np.any(np.diff(times) < 0):
-        raise MeasureError("times are not increasing")
     if period <= 0 or samples <= 0:
         raise MeasureError("period and samples must be positive")
     bits = np.empty((samples, len(traces)), dtype=int)
     for stage, trace in enumerate(traces):
-        trace = _finite(f"trace of stage {stage + 1}", trace)
-        if trace.shape != times.shape:
-            raise MeasureError(f"trace of stage {stage + 1} does not match the time axis")
         read = first_strobe + np.arange(samples) * period + stage * period / 2 + period / 4
-        if read[0] < times[0] or read[-1] > times[-1]:
-            raise MeasureError(f"the record does not cover the reads of stage {stage + 1}")
-        level = np.interp(read, times, trace)
-        bits[:, stage] = np.where(level > threshold, 1, -1)
+        bits[:, stage] = read_bit(times, trace, read, threshold, f"trace of stage {stage + 1}")
     return bits
 
 
