@@ -91,3 +91,11 @@ Stage and converter
    * - ngspice stopped with a segmentation fault on ``.ic``.
      - Seen only with a stand-in bias of ideal current sources, never with the bias cell.
      - The stand-in is no longer used.
+   * - A unit stage's residue was 1.3 % short of G x - s D for a real input, by 14.6 mV at
+       x = 0.59 V, while its forced-bit runs were exact. Weights from forced-bit runs then missed
+       the signal gain of every stage.
+     - The comparator was strobed by the falling edge of pse, the same edge that opens the top-plate
+       switch. Its kickback reached the bottom plates while the top plates were still being
+       isolated, and the error followed the input.
+     - The comparator is strobed when ps falls, after the top plates are isolated. The residue then
+       lies within 0.35 mV of G x - s D from -0.59 to +0.59 V.

@@ -98,3 +98,19 @@ marked *planned* belongs to a part that is not built yet and stands in ``signoff
      - minor
      - The noise budget lists every term.
      - planned: ``.noise`` estimate for the model.
+   * - R17
+     - No transistor run takes a stage out, so a crossed bypass pair or a wrong swap edge would pass
+       every row while the output is wrong for about 512 periods in each pass.
+     - serious
+     - The ``removal`` bench takes stage 3 out through its control lines, hands its last residue
+       to the ring and returns it, and compares every code with a ten-stage run of the same input.
+     - ``removal`` bench (stage 3). Runs for an even stage and for stage 1, and the comparison with
+       the model, are listed in ``signoff/pending``.
+   * - R18
+     - The ring's fixed-point iteration diverges for the spares' common offset. Each spare's residue
+       is read by both spares, so their offsets add o/(G - 1) = 1.11 o to the reading, and the update
+       overshoots by 11 % with alternating sign.
+     - serious
+     - The ring calibration solves the two spares' offsets from two linear equations, or damps the
+       update by one half, and its stop test includes the offsets.
+     - planned: model and logic bench with seeded common offsets of the spares.

@@ -8,7 +8,9 @@ xbootn vinn bsn bfn sin sinb vdd vss bootstrap_switch
 xmdac bsp bfp bsn bfn voutp voutn xp xn ps psb pse pseb pa pab bit frc fval zero ref
 + vcm vrefp vrefn vdd vss sin sinb mdac_s1
 xota xn xp voutp voutn vcm ps pa ib vdd vss ota_s1
-xcomp vinp vinn pseb bit bitb vdd vss comparator
+* The comparator strobes when ps falls, after the top plates are isolated, so that its
+* kickback cannot reach the sampled charge.
+xcomp vinp vinn psb bit bitb vdd vss comparator
 
 * wire load estimates
 cw_outp voutp vss 30f
@@ -27,7 +29,9 @@ xmux vinp vinn vbypp vbypn selp seln byp vdd vss inmux
 xmdac selp seln voutp voutn xp xn ps psb pse pseb pa pab bit frc fval zero ref
 + vcm vrefp vrefn vdd vss mdac_s2
 xota xn xp voutp voutn vcm ps pa ib vdd vss ota_s2
-xcomp selp seln pseb bit bitb vdd vss comparator
+* The comparator strobes when ps falls, after the top plates are isolated, so that its
+* kickback cannot reach the sampled charge.
+xcomp selp seln psb bit bitb vdd vss comparator
 
 * wire load estimates
 cw_outp voutp vss 20f
@@ -48,7 +52,9 @@ xmux vinp vinn vbypp vbypn selp seln byp vdd vss inmux
 xmdac selp seln voutp voutn xp xn ps psb pse pseb pa pab bit frc fval zero ref
 + vcm vrefp vrefn vdd vss mdac_unit
 xota xn xp voutp voutn vcm ps pa ib vdd vss ota_unit
-xcomp selp seln pseb bit bitb vdd vss comparator
+* The comparator strobes when ps falls, after the top plates are isolated, so that its
+* kickback cannot reach the sampled charge.
+xcomp selp seln psb bit bitb vdd vss comparator
 
 * wire load estimates
 cw_outp voutp vss 15f

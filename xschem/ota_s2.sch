@@ -117,13 +117,13 @@ C {devices/lab_pin.sym} 420 870 0 1 {name=l77 lab=sinkp}
 C {devices/lab_pin.sym} 380 900 0 0 {name=l78 lab=cmfb}
 C {devices/lab_pin.sym} 420 930 0 1 {name=l79 lab=vss}
 C {devices/lab_pin.sym} 420 900 0 1 {name=l80 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 900 0 0 {name=MNRN W=2 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 900 0 0 {name=MNRN W=8 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 870 0 1 {name=l81 lab=outn}
 C {devices/lab_pin.sym} 780 900 0 0 {name=l82 lab=phs}
 C {devices/lab_pin.sym} 820 930 0 1 {name=l83 lab=vcm}
 C {devices/lab_pin.sym} 820 900 0 1 {name=l84 lab=vss}
-T {output reset to vcm in phs} 740 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 900 0 0 {name=MNRP W=2 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {output reset to vcm in phs: lvt transmission gates, since an lvt nmos alone barely conducts at 0.9 V at ss_cold} 740 950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 900 0 0 {name=MNRP W=8 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 870 0 1 {name=l85 lab=outp}
 C {devices/lab_pin.sym} 1180 900 0 0 {name=l86 lab=phs}
 C {devices/lab_pin.sym} 1220 930 0 1 {name=l87 lab=vcm}
@@ -173,6 +173,28 @@ C {devices/lab_pin.sym} 2400 1570 0 1 {name=l116 lab=vdd}
 C {devices/lab_pin.sym} 2400 1630 0 1 {name=l117 lab=caschigh}
 C {devices/lab_pin.sym} 2380 1600 0 0 {name=l118 lab=vss}
 T {fold source vds: 0.25 V at typical} 2340 1650 0 0 0.2 0.2 {}
+T {phs inverter for the reset pmos, minimum} 740 2320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 2400 0 0 {name=MPIV W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 2370 0 1 {name=lr1 lab=vdd}
+C {devices/lab_pin.sym} 780 2400 0 0 {name=lr2 lab=phs}
+C {devices/lab_pin.sym} 820 2400 0 1 {name=lr3 lab=vdd}
+C {devices/lab_pin.sym} 820 2430 0 1 {name=lr4 lab=phsb}
+C {sky130_fd_pr/nfet_01v8.sym} 800 2500 0 0 {name=MNIV W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 2470 0 1 {name=lr5 lab=phsb}
+C {devices/lab_pin.sym} 780 2500 0 0 {name=lr6 lab=phs}
+C {devices/lab_pin.sym} 820 2500 0 1 {name=lr7 lab=vss}
+C {devices/lab_pin.sym} 820 2530 0 1 {name=lr8 lab=vss}
+T {reset pmos halves, twice the nmos width} 1140 2320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 2400 0 0 {name=MPRN W=16 L=0.35 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1220 2370 0 1 {name=lr9 lab=vcm}
+C {devices/lab_pin.sym} 1180 2400 0 0 {name=lr10 lab=phsb}
+C {devices/lab_pin.sym} 1220 2400 0 1 {name=lr11 lab=vdd}
+C {devices/lab_pin.sym} 1220 2430 0 1 {name=lr12 lab=outn}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 2400 0 0 {name=MPRP W=16 L=0.35 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1620 2370 0 1 {name=lr13 lab=vcm}
+C {devices/lab_pin.sym} 1580 2400 0 0 {name=lr14 lab=phsb}
+C {devices/lab_pin.sym} 1620 2400 0 1 {name=lr15 lab=vdd}
+C {devices/lab_pin.sym} 1620 2430 0 1 {name=lr16 lab=outp}
 C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=inp}
 C {devices/ipin.sym} -400 100 0 0 {name=p2 lab=inn}
 C {devices/opin.sym} -400 200 0 0 {name=p3 lab=outp}

@@ -22,6 +22,42 @@ last column.
 
 RESULTS_TABLE
 
+## Ports of adc_core
+
+| port | direction | function |
+|---|---|---|
+| vinp, vinn | in | differential input, 0.9 V common mode, +-0.3 V a side at full scale |
+| clk | in | 10 MHz clock, 50 % duty |
+| rst | in | high clears every stage's phase swap |
+| vcm, vrefp, vrefn | in | 0.9 V, 1.2 V and 0.6 V from the board (Vref = 0.6 V differential) |
+| b1 to b10 | out | stage bits, high for s = +1; stage k resolves a sample (k - 1) half periods after stage 1 |
+| ba, bb | out | bits of spares A and B |
+| rm1 to rm10 | in | removal request of each stage: the next stage takes its bypass, and every later stage swaps phase at the end of its own amplify phase |
+| tap1 to tap10 | in | connects a stage's residue to the ring bus |
+| zero1 to zero10, ref1 to ref10 | in | calibration inputs of each stage: zero input, or Cf at the reference |
+| frc1 to frc10, fval1 to fval10 | in | forced bit of each stage |
+| ringpar | in | spare A samples on p2 instead of p1 (set by the parity of the measured stage) |
+| ringld | in | spare A samples the ring bus instead of spare B |
+| zeroa, refa, frca, fvala, zerob, refb, frcb, fvalb | in | calibration inputs of the spares |
+| vdd, vss | supply | 1.71 to 1.89 V, substrate ground |
+
+In normal conversion every control input is low.
+
+## Blocks
+
+| cell | form | contents |
+|---|---|---|
+| ota_s1, ota_s2, ota_unit | xschem | NMOS-input folded cascode, switched-capacitor CMFB, output reset to vcm while sampling, own bias from a 10 uA reference |
+| mdac_s1, mdac_s2, mdac_unit | xschem | Cs = 9 and Cf = 10 MIM units a side, top- and bottom-plate switches, DAC, zero and reference switches, bit and mode decode |
+| comparator | xschem | StrongARM with output inverters and a NOR latch |
+| bootstrap_switch | xschem | stage 1 sampling switch, one boosted gate for the Cs and Cf switches |
+| clock_gen | xschem | non-overlapping p1 and p2 with early phases |
+| phase_sel | xschem | per-stage phase swap latched at the end of the stage's own amplify phase |
+| bias | xschem | constant-gm reference with start-up and twelve 10 uA outputs |
+| inmux, tgate2 | xschem | stage input multiplexer (normal or bypass) and ring-bus tap |
+| stage_s1, stage_s2, stage_unit | SPICE | one stage of each kind |
+| adc_core | SPICE | ten stages, two spares as the ring, ring bus, clock generator and bias |
+
 ## Sign-off
 
 The project is judged by `signoff`, a tool that this project needs and does not contain. It must be on
