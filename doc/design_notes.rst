@@ -99,3 +99,10 @@ Stage and converter
        isolated, and the error followed the input.
      - The comparator is strobed when ps falls, after the top plates are isolated. The residue then
        lies within 0.35 mV of G x - s D from -0.59 to +0.59 V.
+   * - At ss_cold every stage clipped: residues of 0.43 V for 0.58 V, output common mode 1.59 V
+       during sampling.
+     - The OTA output reset was a lone low-threshold NMOS at vcm. With 0.81 V of gate drive and its
+       body effect it barely conducts at ss_cold, so the outputs were not reset, the CMFB refresh
+       stored the wrong common mode and the OTA saturated.
+     - The reset is a low-threshold transmission gate in every OTA size. The unit stage's residue
+       then lies within 0.3 mV of G x - s D at ss_cold.

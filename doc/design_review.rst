@@ -51,7 +51,9 @@ marked *planned* belongs to a part that is not built yet and stands in ``signoff
    * - R7
      - Stage 1's MDAC samples 0.4 ns after its comparator.
      - moderate
-     - Stage 1's strobe matched to the MDAC's sampling instant within 0.3 ns.
+     - Stage 1's strobe matched to the MDAC's sampling instant within 0.3 ns. The comparators now
+       strobe when ps falls, about 0.7 ns after the top plates open, to keep their kickback out of
+       the sampled charge (see the design notes).
      - not covered yet: listed in ``signoff/pending``.
    * - R8
      - A measured stage drives the ring bus and spare A, 1.4 times its next-stage load.

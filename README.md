@@ -20,7 +20,36 @@ Every figure is from the schematic (transistors, kit models, junction areas, est
 unless marked otherwise. No block is drawn yet, so no figure is extracted. The runs are named in the
 last column.
 
-RESULTS_TABLE
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| SNDR, 32-sample coherent record, 13/32 fs, -1 dBFS (pipeline.sndr_db) | >= 40 dB | 57.36 | 56.34 | 54.33 | met on the schematic; stage 1 not yet extracted |
+| SFDR of the same record (pipeline.sfdr_db) | printed | 62.44 | 60.81 | 60.11 | |
+| power, all twelve stages, clocks and bias (pipeline.power_mw) | <= 14 mW at tt | 3.75 | 2.39 | 5.86 | met |
+| residue settling 40 ns into amplify, next-stage and ring-bus loads (settle.error_pct) | <= 0.1 % | 0.0078 | 0.0105 | 0.0069 | met |
+| OTA loop phase margin, worst of four configurations (ota.phase_margin_deg) | >= 60 deg | 67.9 | 67.9 | 67.6 | met |
+| OTA CMFB loop phase margin (ota.cm_phase_margin_deg) | >= 45 deg | 82.1 | 80.0 | 84.1 | met |
+| comparator offset sigma, 30 fixed-seed samples (comparator.offset_mv) | <= 6 mV | 2.49 | | | met |
+| bias start after the supply ramp, 1 us and 100 us ramps (bias.start_us) | <= 10 us | 0.275 | 0.320 | 0.175 | met |
+| bias current against a conducting start (bias.current_error_pct) | <= 2 % | 0.0026 | 0.0024 | 0.0032 | met |
+| stage 3 out and back, codes against ten stages (removal.code_error_lsb) | <= 2 LSB at tt | 0.76 | | | met |
+| samples lost or doubled on that path change (removal.misplaced_samples) | 0 at tt | 0 | | | met |
+| clock non-overlap (clock.nonoverlap_ns) | 1 to 2.5 ns | 1.63 | 2.10 | 1.35 | met |
+| early-phase lead (clock.early_lead_ns) | 0.5 to 1 ns | 0.68 | 0.79 | 0.60 | met |
+| phase swap sequence errors (clock.swap_errors) | 0 | 0 | 0 | 0 | met |
+| bootstrap on-resistance (bootstrap.ron_max_ohm) | <= 150 ohm | 107 | 104 | 114 | met |
+| bootstrap largest device voltage (bootstrap.stress_max_v) | <= 1.95 V | 1.85 | 1.87 | 1.93 | met |
+| model rows, calibrated SNDR and SFDR, logic rows | see the specification | | | | not built, in `signoff/pending` |
+
+Forced-bit stage runs at tt give G = 1.8977, 1.8980 and 1.8979 and D = 539.35, 539.37 and 539.36 mV
+for stage 1, stage 2 and the unit stage, with output offsets below 0.1 mV (no mismatch). The
+pipeline bench took 26.9 minutes at tt, 27.7 at ss_cold and 25.9 at ff_hot, and the removal bench
+17.2 minutes at tt. The removal bench takes stage 3 out after sample 6, hands that sample's residue
+to the ring, converts samples 7 to 11 on nine stages and returns stage 3. The handed-over sample lies
+0.76 LSB from the ten-stage code, the nine-stage samples within 0.38 LSB.
+
+Every figure above was printed by `signoff sim signoff/arapipecal.toml BENCH --corner CORNER` on the
+sources of commit fca5519 (the comparator with its 30 mismatch samples, the other rows without
+mismatch). The devices are silent in transient, so no figure includes noise.
 
 ## Ports of adc_core
 
