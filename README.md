@@ -49,7 +49,10 @@ to the ring, converts samples 7 to 11 on nine stages and returns stage 3. The ha
 
 Every figure above was printed by `signoff sim signoff/arapipecal.toml BENCH --corner CORNER` on the
 sources of commit fca5519 (the comparator with its 30 mismatch samples, the other rows without
-mismatch). The devices are silent in transient, so no figure includes noise.
+mismatch). The devices are silent in transient, so no figure includes noise. One run of `.ci/run`
+on a clean clone of commit d5754fc, with an empty HOME, ended `SIGNOFF OPEN` after 25 minutes of
+benches, and its worst figure of each row equals the worst of the table (for example SNDR 54.33 dB at
+ff_hot, settling 0.0105 % at ss_cold).
 
 ## Ports of adc_core
 
