@@ -132,7 +132,7 @@ def stage_result(figures, reads):
                                 values[("ref", 1)], values[("ref", 0)], VREF)
 
 
-def core_deck(env, title, periods, controls=None, extra_saves=""):
+def core_deck(env, title, periods, controls=None):
     """adc_core from a 50 ohm sine source; controls maps a control port to its PWL source."""
     controls = controls or {}
     unknown = set(controls) - set(CONTROLS)
@@ -154,7 +154,7 @@ rinn inn_s vinn 50
 {sources}
 xadc {ports} adc_core
 {cmfb_start("xadc." + name for name in CORE_STAGES)}
-.save {bits} i(vsup) {extra_saves}
+.save {bits} i(vsup)
 {SOLVER}
 .tran {TSTEP} {stop * 1e9:.0f}n
 .control

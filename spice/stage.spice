@@ -1,5 +1,8 @@
 * arapipecal stages: one subcircuit a stage kind
 
+* The comparator strobes when ps falls, after the top plates are isolated, so that its
+* kickback cannot reach the sampled charge.
+
 .subckt stage_s1 vinp vinn voutp voutn bit qs qse qa qae rm swin rst swap
 + zero ref frc fval ib vcm vrefp vrefn vdd vss
 xphase qs qse qa qae rm swin rst swap ps psb pse pseb pa pab vdd vss phase_sel
@@ -8,8 +11,6 @@ xbootn vinn bsn bfn sin sinb vdd vss bootstrap_switch
 xmdac bsp bfp bsn bfn voutp voutn xp xn ps psb pse pseb pa pab bit frc fval zero ref
 + vcm vrefp vrefn vdd vss sin sinb mdac_s1
 xota xn xp voutp voutn vcm ps pa ib vdd vss ota_s1
-* The comparator strobes when ps falls, after the top plates are isolated, so that its
-* kickback cannot reach the sampled charge.
 xcomp vinp vinn psb bit bitb vdd vss comparator
 
 * wire load estimates
@@ -29,8 +30,6 @@ xmux vinp vinn vbypp vbypn selp seln byp vdd vss inmux
 xmdac selp seln voutp voutn xp xn ps psb pse pseb pa pab bit frc fval zero ref
 + vcm vrefp vrefn vdd vss mdac_s2
 xota xn xp voutp voutn vcm ps pa ib vdd vss ota_s2
-* The comparator strobes when ps falls, after the top plates are isolated, so that its
-* kickback cannot reach the sampled charge.
 xcomp selp seln psb bit bitb vdd vss comparator
 
 * wire load estimates
@@ -52,8 +51,6 @@ xmux vinp vinn vbypp vbypn selp seln byp vdd vss inmux
 xmdac selp seln voutp voutn xp xn ps psb pse pseb pa pab bit frc fval zero ref
 + vcm vrefp vrefn vdd vss mdac_unit
 xota xn xp voutp voutn vcm ps pa ib vdd vss ota_unit
-* The comparator strobes when ps falls, after the top plates are isolated, so that its
-* kickback cannot reach the sampled charge.
 xcomp selp seln psb bit bitb vdd vss comparator
 
 * wire load estimates
