@@ -1,8 +1,9 @@
 import numpy as np
 import pytest
 
-from arapipecal.measure import (MeasureError, align_bits, encode, sfdr_db, sndr_db,
-                                stage_params, weights)
+from arapipecal.measure import (MeasureError, align_bits, code_error, common_mode_error, encode,
+                                fit_sine, harmonic_dbc, sampling_skew, sfdr_db, sndr_db,
+                                stage_params, tone_amplitude, weights)
 
 N = 32
 SIGNAL_BIN = 13
@@ -140,3 +141,116 @@ def test_missing_or_garbled_inputs_fail():
         encode(np.zeros((4, 3)), np.ones(3))
     with pytest.raises(MeasureError):
         encode(np.ones((4, 2)), np.ones(3))
+
+
+def test_fit_recovers_a_sine_with_offset():
+    n = np.arange(N)
+    x = 0.2 + 0.8 * np.sin(2 * np.pi * SIGNAL_BIN * n / N + 0.7)
+    assert np.allclose(fit_sine(x, SIGNAL_BIN), x, atol=1e-12)
+
+
+def test_code_error_finds_one_wrong_code():
+    n = np.arange(N)
+    lsb = 2 / 512
+    x = 0.891 * np.sin(2 * np.pi * SIGNAL_BIN * n / N)
+    assert code_error(x, SIGNAL_BIN, lsb) == pytest.approx(0, abs=1e-9)
+    wrong = x.copy()
+    wrong[9] += 2 * lsb
+    assert code_error(wrong, SIGNAL_BIN, lsb) == pytest.approx(2 * (1 - 3 / N), rel=0.02)
+    wrong[9] -= 4 * lsb
+    assert code_error(wrong, SIGNAL_BIN, lsb) == pytest.approx(2 * (1 - 3 / N), rel=0.02)
+    assert code_error(wrong, SIGNAL_BIN, 2 * lsb) == pytest.approx(1 - 3 / N, rel=0.02)
+
+
+def test_code_error_sees_a_dead_last_stage():
+    n = np.arange(N)
+    x = 0.891 * np.sin(2 * np.pi * SIGNAL_BIN * n / N + 0.4)
+    weight, _ = weights([{"gain": 1.9, "dac_step": 0.54, "offset": 0.0}] * 10, 0.6)
+    bits = ideal_pipeline_bits(x)
+    assert code_error(encode(bits, weight), SIGNAL_BIN, 2 / 512) < 0.5
+    for stuck in (1, -1):
+        dead = bits.copy()
+        dead[:, 9] = stuck
+        assert code_error(encode(dead, weight), SIGNAL_BIN, 2 / 512) > 0.5
+
+
+def test_common_mode_error_takes_the_worst_read_in_either_order():
+    times = np.linspace(0, 10, 101)
+    plus = np.where(times < 5, 1.0, 0.95)
+    minus = np.where(times < 5, 0.82, 0.85)
+    assert common_mode_error(times, plus, minus, [2, 8], 0.9) == pytest.approx(0.01, abs=1e-9)
+    assert common_mode_error(times, minus, plus, [8, 2], 0.9) == pytest.approx(0.01, abs=1e-9)
+    assert common_mode_error(times, plus, minus, [8], 0.9) == pytest.approx(0.0, abs=1e-9)
+    assert common_mode_error(times, plus - 0.02, minus, [8], 0.9) == pytest.approx(0.01, abs=1e-9)
+
+
+def test_fit_and_common_mode_fail_on_garbled_input():
+    with pytest.raises(MeasureError):
+        fit_sine(np.ones(4), 1)
+    with pytest.raises(MeasureError):
+        code_error(np.full(N, np.nan), SIGNAL_BIN, 1.0)
+    with pytest.raises(MeasureError):
+        code_error(np.ones(N), SIGNAL_BIN, 0.0)
+    times = np.linspace(0, 10, 11)
+    with pytest.raises(MeasureError):
+        common_mode_error(times, np.ones(11), np.ones(10), [5], 0.9)
+    with pytest.raises(MeasureError):
+        common_mode_error(times, np.ones(11), np.ones(11), [12], 0.9)
+
+
+FRONT_SAMPLES = 64
+FRONT_BIN = 31
+FRONT_FREQUENCY = FRONT_BIN / FRONT_SAMPLES * 10e6
+
+
+def sampled_sine(delay=0.0, third=0.0, second=0.0, amplitude=0.58):
+    times = np.arange(FRONT_SAMPLES) / 10e6 + 61.7e-9 + delay
+    angle = 2 * np.pi * FRONT_FREQUENCY * times + 0.4
+    return (amplitude * np.sin(angle) + third * np.sin(3 * angle + 0.2)
+            + second * np.cos(2 * angle) + 0.01)
+
+
+def test_skew_of_a_known_delay_in_either_order():
+    early, late = sampled_sine(), sampled_sine(delay=0.25e-9)
+    assert sampling_skew(early, late, FRONT_BIN, FRONT_FREQUENCY) == pytest.approx(0.25e-9, rel=1e-6)
+    assert sampling_skew(late, early, FRONT_BIN, FRONT_FREQUENCY) == pytest.approx(-0.25e-9, rel=1e-6)
+
+
+def test_skew_ignores_gain_offset_and_distortion():
+    early = sampled_sine()
+    late = 0.97 * sampled_sine(delay=0.05e-9, third=1e-3) - 0.02
+    assert sampling_skew(early, late, FRONT_BIN, FRONT_FREQUENCY) == pytest.approx(0.05e-9, rel=1e-3)
+
+
+def test_third_harmonic_folds_to_its_bin():
+    assert harmonic_dbc(sampled_sine(third=0.58e-3), FRONT_BIN, 3) == pytest.approx(-60.0, abs=0.01)
+    assert harmonic_dbc(sampled_sine(third=1.16e-3), FRONT_BIN, 3) == pytest.approx(-53.98, abs=0.01)
+    assert harmonic_dbc(sampled_sine(second=0.58e-3), FRONT_BIN, 3) < -200
+
+
+def test_second_harmonic_is_kept_apart_from_the_third():
+    record = sampled_sine(second=0.58e-3, third=0.058e-3)
+    assert harmonic_dbc(record, FRONT_BIN, 2) == pytest.approx(-60.0, abs=0.01)
+    assert harmonic_dbc(record, FRONT_BIN, 3) == pytest.approx(-80.0, abs=0.01)
+
+
+def test_tone_amplitude_is_the_peak():
+    assert tone_amplitude(sampled_sine(), FRONT_BIN) == pytest.approx(0.58, rel=1e-9)
+
+
+def test_front_end_measures_fail_on_garbled_input():
+    record = sampled_sine()
+    with pytest.raises(MeasureError):
+        sampling_skew(record, record[:32], FRONT_BIN, FRONT_FREQUENCY)
+    with pytest.raises(MeasureError):
+        sampling_skew(record, np.where(np.arange(64) == 5, np.nan, record), FRONT_BIN, FRONT_FREQUENCY)
+    with pytest.raises(MeasureError):
+        sampling_skew(record, record, FRONT_BIN, 0.0)
+    with pytest.raises(MeasureError):
+        sampling_skew(record, np.zeros(64), FRONT_BIN, FRONT_FREQUENCY)
+    with pytest.raises(MeasureError):
+        harmonic_dbc([], FRONT_BIN, 3)
+    with pytest.raises(MeasureError):
+        harmonic_dbc(record, 40, 3)
+    with pytest.raises(MeasureError):
+        harmonic_dbc(record, 16, 2)

@@ -86,6 +86,43 @@ def encode(bits, weight, offset_term=0.0):
     return bits @ weight - offset_term
 
 
+def fit_sine(samples, signal_bin):
+    """Least-squares sine of a coherent record at its known bin, with its mean."""
+    samples = _finite("samples", samples)
+    if samples.ndim != 1 or samples.size < 8:
+        raise MeasureError("a record needs at least 8 samples")
+    if not 0 < signal_bin < samples.size / 2:
+        raise MeasureError("signal bin outside the first Nyquist zone")
+    angle = 2 * np.pi * signal_bin * np.arange(samples.size) / samples.size
+    basis = np.column_stack([np.ones(samples.size), np.cos(angle), np.sin(angle)])
+    coefficients, *_ = np.linalg.lstsq(basis, samples, rcond=None)
+    return basis @ coefficients
+
+
+def code_error(samples, signal_bin, lsb):
+    """Largest distance of a code from the fitted input, in LSB."""
+    if not lsb > 0:
+        raise MeasureError("lsb must be positive")
+    samples = _finite("samples", samples)
+    return float(np.max(np.abs(samples - fit_sine(samples, signal_bin))) / lsb)
+
+
+def common_mode_error(times, plus, minus, read_times, vcm):
+    """Largest distance of (plus + minus) / 2 from vcm at the read times."""
+    times = _finite("times", times)
+    plus = _finite("plus", plus)
+    minus = _finite("minus", minus)
+    read_times = _finite("read times", read_times)
+    if plus.shape != times.shape or minus.shape != times.shape:
+        raise MeasureError("an output does not match the time axis")
+    if np.any(np.diff(times) < 0):
+        raise MeasureError("times are not increasing")
+    if read_times.min() < times[0] or read_times.max() > times[-1]:
+        raise MeasureError("the record does not cover the reads")
+    middle = (np.interp(read_times, times, plus) + np.interp(read_times, times, minus)) / 2
+    return float(np.max(np.abs(middle - vcm)))
+
+
 def spectrum(samples):
     samples = _finite("samples", samples)
     if samples.ndim != 1 or samples.size < 8:
@@ -117,3 +154,51 @@ def sfdr_db(samples, signal_bin):
     if spur <= 0:
         return float("inf")
     return float(10 * np.log10(power[signal_bin] / spur))
+
+
+def _tone(samples, signal_bin):
+    samples = _finite("samples", samples)
+    if samples.ndim != 1 or samples.size < 8:
+        raise MeasureError("a record needs at least 8 samples")
+    if not 0 < signal_bin < samples.size / 2:
+        raise MeasureError("signal bin outside the first Nyquist zone")
+    return np.fft.rfft(samples)
+
+
+def tone_amplitude(samples, signal_bin):
+    """Peak amplitude of the signal bin of a coherent record."""
+    bins = _tone(samples, signal_bin)
+    return float(2 * np.abs(bins[signal_bin]) / len(samples))
+
+
+def harmonic_dbc(samples, signal_bin, order):
+    """A harmonic of a coherent record against its signal bin, folded into the first Nyquist zone."""
+    bins = _tone(samples, signal_bin)
+    size = len(samples)
+    if int(order) != order or order < 2:
+        raise MeasureError("the harmonic order must be an integer of 2 or more")
+    folded = (order * signal_bin) % size
+    folded = min(folded, size - folded)
+    if folded in (0, signal_bin) or folded >= size / 2:
+        raise MeasureError(f"harmonic {order} folds onto DC, Nyquist or the signal")
+    signal = np.abs(bins[signal_bin])
+    if signal == 0:
+        raise MeasureError("the record holds no signal")
+    harmonic = np.abs(bins[folded])
+    if harmonic == 0:
+        return float("-inf")
+    return float(20 * np.log10(harmonic / signal))
+
+
+def sampling_skew(first, second, signal_bin, frequency):
+    """Time by which the second record samples after the first, from the phase of the signal bin."""
+    if not frequency > 0:
+        raise MeasureError("the signal frequency must be positive")
+    first_bins = _tone(first, signal_bin)
+    second_bins = _tone(second, signal_bin)
+    if len(first_bins) != len(second_bins):
+        raise MeasureError("the two records differ in length")
+    if first_bins[signal_bin] == 0 or second_bins[signal_bin] == 0:
+        raise MeasureError("a record holds no signal")
+    phase = np.angle(second_bins[signal_bin] / first_bins[signal_bin])
+    return float(phase / (2 * np.pi * frequency))
