@@ -43,6 +43,20 @@ save v(vdd) v(p1) v(p1e) v(p2) v(p2e) v(ps_odd) v(psb_odd) v(pse_odd) v(pa_odd) 
 + v(ps_even) v(pse_even) v(pa_even) v(swap_even) v(xodd.swapb) v(xeven.swapb)
 tran 50p 1000n
 
+* while rst is high each stage holds its sampling phase, whatever the clock does
+let reset_errors = 0
+foreach instant 8n 28n
+  foreach node ps_odd pse_odd ps_even pse_even
+    meas tran level find v($node) at=$instant
+    let reset_errors = reset_errors + (level lt 0.9)
+  end
+  foreach node pa_odd pa_even
+    meas tran level find v($node) at=$instant
+    let reset_errors = reset_errors + (level gt 0.9)
+  end
+end
+echo "reset_state_errors = $&reset_errors"
+
 * non-overlap and width of the generator's phases
 meas tran fall1 when v(p1)=0.9 fall=1 td=300n
 meas tran rise2 when v(p2)=0.9 rise=1 td=300n
@@ -135,8 +149,10 @@ while k < 20
   let k = k + 1
 end
 print word_ps_odd word_pse_odd word_pa_odd word_ps_even word_pse_even word_pa_even
+* rst falls in the even stage's amplify phase, so that stage stays in sampling until its own
+* sampling phase comes round
 let errors = (word_ps_odd ne 346773) + (word_pse_odd ne 346773) + (word_pa_odd ne 701802)
-let errors = errors + (word_ps_even ne 693546) + (word_pse_even ne 693546) + (word_pa_even ne 355029)
+let errors = errors + (word_ps_even ne 693547) + (word_pse_even ne 693547) + (word_pa_even ne 355028)
 
 * a glitch shows as an extra rising crossing, at 20 % or at 80 % of the supply
 let count = length(v(ps_odd))
@@ -154,7 +170,9 @@ foreach node ps_odd pse_odd pa_odd ps_even pse_even pa_even
   let edges_high = edges_high + rises
 end
 print edges_low edges_high
-let errors = errors + abs(edges_low - 58) + abs(edges_high - 58)
+* 53 rises, since the hold from power-up takes the first rise of ps and pse in both stages and of
+* pa in the even stage
+let errors = errors + abs(edges_low - 53) + abs(edges_high - 53)
 echo "swap_errors = $&errors"
 .endc
 .end

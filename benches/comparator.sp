@@ -1,4 +1,4 @@
-comparator offset and decision delay
+comparator offset, decision delay and output hold near metastability
 
 .param vcm=0.9
 .param vdiff=0
@@ -15,7 +15,7 @@ xbuf1n strobe_mid strobe_in vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 a
 xbuf2p clk strobe_mid vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbuf2n clk strobe_mid vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* first strobe sets the latch to the opposite state, the second one decides
+* first strobe sets the latch, the second one decides
 vinp srcp 0 pwl(0 {vcm+vfirst/2} 13n {vcm+vfirst/2} 14n {vcm+vdiff/2})
 vinn srcn 0 pwl(0 {vcm-vfirst/2} 13n {vcm-vfirst/2} 14n {vcm-vdiff/2})
 rinp srcp inp 300
@@ -31,16 +31,18 @@ cloadq q 0 20f
 cloadqb qb 0 20f
 
 .control
-save v(q) v(qb) v(clk)
+save v(q) v(qb) v(clk) v(vdd)
+
+* trip point by bisection, to 0.15 uV
 set lo = -20e-3
 set hi = 20e-3
 let count = 0
-while count < 10
+while count < 18
   let middle = ($lo + $hi) / 2
   set mid = "$&middle"
   alterparam vdiff = $mid
   reset
-  tran 20p 34n
+  tran 20p 40n
   meas tran qend find v(q) at=33n
   if qend > 0.9
     set hi = $mid
@@ -54,6 +56,31 @@ while count < 10
 end
 let offset = threshold * 1000
 echo "offset_mv = $&offset"
+
+* again with the last decision high, for the hold case that repeats it
+alterparam vfirst = 20m
+set lo = -20e-3
+set hi = 20e-3
+let count = 0
+while count < 18
+  let middle = ($lo + $hi) / 2
+  set mid = "$&middle"
+  alterparam vdiff = $mid
+  reset
+  tran 20p 40n
+  meas tran qend find v(q) at=33n
+  if qend > 0.9
+    set hi = $mid
+  else
+    set lo = $mid
+  end
+  destroy tran1
+  setplot const
+  let threshold_high = ($lo + $hi) / 2
+  let count = count + 1
+end
+let hysteresis = (threshold_high - threshold) * 1e6
+echo "hysteresis_uv = $&hysteresis"
 
 * 1 mV above the trip point, q rises; 1 mV below, qb rises
 let vtest = threshold + 1e-3
@@ -82,5 +109,40 @@ if $delay_up > delay
   let delay = $delay_up
 end
 echo "delay_ns = $&delay"
+destroy all
+setplot const
+
+* 10 uV past the trip point found after the same decision: q and qb must hold through the
+* second strobe and the reset after it. The step matches the bisection's, since a different
+* one moves the simulated trip point by more than 10 uV.
+let glitch = 0
+let vtest = threshold_high + 10e-6
+set vt = "$&vtest"
+alterparam vdiff = $vt
+alterparam vfirst = 20m
+reset
+tran 20p 40n
+meas tran qdip min v(q) from=20n to=40n
+meas tran qbpeak max v(qb) from=20n to=40n
+let excursion = max(v(vdd)[0] - qdip, qbpeak)
+if excursion > glitch
+  let glitch = excursion
+end
+destroy all
+setplot const
+
+let vtest = threshold - 10e-6
+set vt = "$&vtest"
+alterparam vdiff = $vt
+alterparam vfirst = -20m
+reset
+tran 20p 40n
+meas tran qpeak max v(q) from=20n to=40n
+meas tran qbdip min v(qb) from=20n to=40n
+let excursion = max(qpeak, v(vdd)[0] - qbdip)
+if excursion > glitch
+  let glitch = excursion
+end
+echo "glitch_v = $&glitch"
 .endc
 .end

@@ -84,23 +84,23 @@ C {devices/lab_pin.sym} 1320 230 0 1 {name=l53 lab=delay1_3}
 C {devices/lab_pin.sym} 1280 260 0 0 {name=l54 lab=delay1_2}
 C {devices/lab_pin.sym} 1320 290 0 1 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 1320 260 0 1 {name=l56 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 260 0 0 {name=Mdelay1_4p W=0.84 L=0.7 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 260 0 0 {name=Mdelay1_4p W=0.84 L=0.73 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 290 0 1 {name=l57 lab=delay1_4}
 C {devices/lab_pin.sym} 1540 260 0 0 {name=l58 lab=delay1_3}
 C {devices/lab_pin.sym} 1580 230 0 1 {name=l59 lab=vdd}
 C {devices/lab_pin.sym} 1580 260 0 1 {name=l60 lab=vdd}
-T {early to late tap: long L sets early lead} 1500 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1820 260 0 0 {name=Mdelay1_4n W=0.42 L=0.7 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {early to late tap: L = 0.73 um puts the lead 5 % inside 0.5 ns at ff, 1.89 V, -40 C and 5 % inside 1 ns at ss, 1.71 V, 85 C} 1500 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1820 260 0 0 {name=Mdelay1_4n W=0.42 L=0.73 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1840 230 0 1 {name=l61 lab=delay1_4}
 C {devices/lab_pin.sym} 1800 260 0 0 {name=l62 lab=delay1_3}
 C {devices/lab_pin.sym} 1840 290 0 1 {name=l63 lab=vss}
 C {devices/lab_pin.sym} 1840 260 0 1 {name=l64 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 520 0 0 {name=Mdelay1_5p W=0.84 L=0.7 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 520 0 0 {name=Mdelay1_5p W=0.84 L=0.73 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 550 0 1 {name=l65 lab=delay1_5}
 C {devices/lab_pin.sym} -20 520 0 0 {name=l66 lab=delay1_4}
 C {devices/lab_pin.sym} 20 490 0 1 {name=l67 lab=vdd}
 C {devices/lab_pin.sym} 20 520 0 1 {name=l68 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 260 520 0 0 {name=Mdelay1_5n W=0.42 L=0.7 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 260 520 0 0 {name=Mdelay1_5n W=0.42 L=0.73 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 490 0 1 {name=l69 lab=delay1_5}
 C {devices/lab_pin.sym} 240 520 0 0 {name=l70 lab=delay1_4}
 C {devices/lab_pin.sym} 280 550 0 1 {name=l71 lab=vss}
@@ -228,22 +228,22 @@ C {devices/lab_pin.sym} 280 1270 0 1 {name=l165 lab=delay2_3}
 C {devices/lab_pin.sym} 240 1300 0 0 {name=l166 lab=delay2_2}
 C {devices/lab_pin.sym} 280 1330 0 1 {name=l167 lab=vss}
 C {devices/lab_pin.sym} 280 1300 0 1 {name=l168 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 520 1300 0 0 {name=Mdelay2_4p W=0.84 L=0.7 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 520 1300 0 0 {name=Mdelay2_4p W=0.84 L=0.73 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 1330 0 1 {name=l169 lab=delay2_4}
 C {devices/lab_pin.sym} 500 1300 0 0 {name=l170 lab=delay2_3}
 C {devices/lab_pin.sym} 540 1270 0 1 {name=l171 lab=vdd}
 C {devices/lab_pin.sym} 540 1300 0 1 {name=l172 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 780 1300 0 0 {name=Mdelay2_4n W=0.42 L=0.7 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 780 1300 0 0 {name=Mdelay2_4n W=0.42 L=0.73 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 800 1270 0 1 {name=l173 lab=delay2_4}
 C {devices/lab_pin.sym} 760 1300 0 0 {name=l174 lab=delay2_3}
 C {devices/lab_pin.sym} 800 1330 0 1 {name=l175 lab=vss}
 C {devices/lab_pin.sym} 800 1300 0 1 {name=l176 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 1300 0 0 {name=Mdelay2_5p W=0.84 L=0.7 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 1300 0 0 {name=Mdelay2_5p W=0.84 L=0.73 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 1330 0 1 {name=l177 lab=delay2_5}
 C {devices/lab_pin.sym} 1020 1300 0 0 {name=l178 lab=delay2_4}
 C {devices/lab_pin.sym} 1060 1270 0 1 {name=l179 lab=vdd}
 C {devices/lab_pin.sym} 1060 1300 0 1 {name=l180 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 1300 0 0 {name=Mdelay2_5n W=0.42 L=0.7 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 1300 0 0 {name=Mdelay2_5n W=0.42 L=0.73 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 1270 0 1 {name=l181 lab=delay2_5}
 C {devices/lab_pin.sym} 1280 1300 0 0 {name=l182 lab=delay2_4}
 C {devices/lab_pin.sym} 1320 1330 0 1 {name=l183 lab=vss}

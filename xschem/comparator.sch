@@ -75,9 +75,9 @@ C {devices/lab_pin.sym} 540 260 0 1 {name=l44 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 780 260 0 0 {name=Mbufnp W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 800 290 0 1 {name=l45 lab=setq}
 C {devices/lab_pin.sym} 760 260 0 0 {name=l46 lab=outn}
-C {devices/lab_pin.sym} 800 230 0 1 {name=l47 lab=vdd}
+C {devices/lab_pin.sym} 800 230 0 1 {name=l47 lab=outp}
 C {devices/lab_pin.sym} 800 260 0 1 {name=l48 lab=vdd}
-T {buffers: same load on both sides whatever the bit} 720 310 0 0 0.2 0.2 {}
+T {buffers: each pmos sources from the opposite output, so a buffer rises only once the outputs have split by a threshold and the latch never sees both set and clear} 720 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 260 0 0 {name=Mbufnn W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 230 0 1 {name=l49 lab=setq}
 C {devices/lab_pin.sym} 1020 260 0 0 {name=l50 lab=outn}
@@ -86,7 +86,7 @@ C {devices/lab_pin.sym} 1060 260 0 1 {name=l52 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 260 0 0 {name=Mbufpp W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 290 0 1 {name=l53 lab=clearq}
 C {devices/lab_pin.sym} 1280 260 0 0 {name=l54 lab=outp}
-C {devices/lab_pin.sym} 1320 230 0 1 {name=l55 lab=vdd}
+C {devices/lab_pin.sym} 1320 230 0 1 {name=l55 lab=outn}
 C {devices/lab_pin.sym} 1320 260 0 1 {name=l56 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 260 0 0 {name=Mbufpn W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 230 0 1 {name=l57 lab=clearq}

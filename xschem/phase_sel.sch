@@ -254,7 +254,7 @@ C {devices/lab_pin.sym} 1060 1300 0 1 {name=l180 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 1300 0 0 {name=Mpsmergenb W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 1270 0 1 {name=l181 lab=psmerge_mid}
 C {devices/lab_pin.sym} 1280 1300 0 0 {name=l182 lab=psswappedb}
-C {devices/lab_pin.sym} 1320 1330 0 1 {name=l183 lab=vss}
+C {devices/lab_pin.sym} 1320 1330 0 1 {name=l183 lab=psmerge_low}
 C {devices/lab_pin.sym} 1320 1300 0 1 {name=l184 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1560 1300 0 0 {name=Mpsdrivbp W=8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 1330 0 1 {name=l185 lab=psb}
@@ -335,7 +335,7 @@ C {devices/lab_pin.sym} 1060 1820 0 1 {name=l244 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 1820 0 0 {name=Mpsemergenb W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 1790 0 1 {name=l245 lab=psemerge_mid}
 C {devices/lab_pin.sym} 1280 1820 0 0 {name=l246 lab=pseswappedb}
-C {devices/lab_pin.sym} 1320 1850 0 1 {name=l247 lab=vss}
+C {devices/lab_pin.sym} 1320 1850 0 1 {name=l247 lab=psemerge_low}
 C {devices/lab_pin.sym} 1320 1820 0 1 {name=l248 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1560 1820 0 0 {name=Mpsedrivbp W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 1850 0 1 {name=l249 lab=pseb}
@@ -376,7 +376,7 @@ C {devices/lab_pin.sym} 1060 2080 0 1 {name=l276 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 2080 0 0 {name=Mpanormalnb W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 2050 0 1 {name=l277 lab=panormal_mid}
 C {devices/lab_pin.sym} 1280 2080 0 0 {name=l278 lab=swapb}
-C {devices/lab_pin.sym} 1320 2110 0 1 {name=l279 lab=vss}
+C {devices/lab_pin.sym} 1320 2110 0 1 {name=l279 lab=panormal_low}
 C {devices/lab_pin.sym} 1320 2080 0 1 {name=l280 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1560 2080 0 0 {name=Mpaswappedpa W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 2110 0 1 {name=l281 lab=paswappedb}
@@ -396,7 +396,7 @@ C {devices/lab_pin.sym} 20 2340 0 1 {name=l292 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 260 2340 0 0 {name=Mpaswappednb W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 2310 0 1 {name=l293 lab=paswapped_mid}
 C {devices/lab_pin.sym} 240 2340 0 0 {name=l294 lab=swap}
-C {devices/lab_pin.sym} 280 2370 0 1 {name=l295 lab=vss}
+C {devices/lab_pin.sym} 280 2370 0 1 {name=l295 lab=paswapped_low}
 C {devices/lab_pin.sym} 280 2340 0 1 {name=l296 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 520 2340 0 0 {name=Mpamergepa W=1.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 2370 0 1 {name=l297 lab=pamux}
@@ -438,3 +438,126 @@ C {devices/lab_pin.sym} 280 2570 0 1 {name=l325 lab=pa}
 C {devices/lab_pin.sym} 240 2600 0 0 {name=l326 lab=pab}
 C {devices/lab_pin.sym} 280 2630 0 1 {name=l327 lab=vss}
 C {devices/lab_pin.sym} 280 2600 0 1 {name=l328 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2860 0 0 {name=Mpsmergepc W=1.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2890 0 1 {name=l1000 lab=psmux}
+C {devices/lab_pin.sym} -20 2860 0 0 {name=l1001 lab=forceb}
+C {devices/lab_pin.sym} 20 2830 0 1 {name=l1002 lab=vdd}
+C {devices/lab_pin.sym} 20 2860 0 1 {name=l1003 lab=vdd}
+T {reset hold: forceb low holds ps and pse high and pa low} -60 2910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 2860 0 0 {name=Mpsmergenc W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 2830 0 1 {name=l1004 lab=psmerge_low}
+C {devices/lab_pin.sym} 240 2860 0 0 {name=l1005 lab=forceb}
+C {devices/lab_pin.sym} 280 2890 0 1 {name=l1006 lab=vss}
+C {devices/lab_pin.sym} 280 2860 0 1 {name=l1007 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 520 2860 0 0 {name=Mpsemergepc W=1.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 540 2890 0 1 {name=l1008 lab=psemux}
+C {devices/lab_pin.sym} 500 2860 0 0 {name=l1009 lab=forceb}
+C {devices/lab_pin.sym} 540 2830 0 1 {name=l1010 lab=vdd}
+C {devices/lab_pin.sym} 540 2860 0 1 {name=l1011 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 780 2860 0 0 {name=Mpsemergenc W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 800 2830 0 1 {name=l1012 lab=psemerge_low}
+C {devices/lab_pin.sym} 760 2860 0 0 {name=l1013 lab=forceb}
+C {devices/lab_pin.sym} 800 2890 0 1 {name=l1014 lab=vss}
+C {devices/lab_pin.sym} 800 2860 0 1 {name=l1015 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 2860 0 0 {name=Mpanormalpc W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 2890 0 1 {name=l1016 lab=panormalb}
+C {devices/lab_pin.sym} 1020 2860 0 0 {name=l1017 lab=forceb}
+C {devices/lab_pin.sym} 1060 2830 0 1 {name=l1018 lab=vdd}
+C {devices/lab_pin.sym} 1060 2860 0 1 {name=l1019 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 2860 0 0 {name=Mpanormalnc W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 2830 0 1 {name=l1020 lab=panormal_low}
+C {devices/lab_pin.sym} 1280 2860 0 0 {name=l1021 lab=forceb}
+C {devices/lab_pin.sym} 1320 2890 0 1 {name=l1022 lab=vss}
+C {devices/lab_pin.sym} 1320 2860 0 1 {name=l1023 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 2860 0 0 {name=Mpaswappedpc W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 2890 0 1 {name=l1024 lab=paswappedb}
+C {devices/lab_pin.sym} 1540 2860 0 0 {name=l1025 lab=forceb}
+C {devices/lab_pin.sym} 1580 2830 0 1 {name=l1026 lab=vdd}
+C {devices/lab_pin.sym} 1580 2860 0 1 {name=l1027 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1820 2860 0 0 {name=Mpaswappednc W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1840 2830 0 1 {name=l1028 lab=paswapped_low}
+C {devices/lab_pin.sym} 1800 2860 0 0 {name=l1029 lab=forceb}
+C {devices/lab_pin.sym} 1840 2890 0 1 {name=l1030 lab=vss}
+C {devices/lab_pin.sym} 1840 2860 0 1 {name=l1031 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3120 0 0 {name=Mpserawpa W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 3150 0 1 {name=l1032 lab=pseraw}
+C {devices/lab_pin.sym} -20 3120 0 0 {name=l1033 lab=psenormalb}
+C {devices/lab_pin.sym} 20 3090 0 1 {name=l1034 lab=vdd}
+C {devices/lab_pin.sym} 20 3120 0 1 {name=l1035 lab=vdd}
+T {release: only inside the sampling phase of this stage, so no edge is cut short} -60 3170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 260 3120 0 0 {name=Mpserawpb W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 3150 0 1 {name=l1036 lab=pseraw}
+C {devices/lab_pin.sym} 240 3120 0 0 {name=l1037 lab=pseswappedb}
+C {devices/lab_pin.sym} 280 3090 0 1 {name=l1038 lab=vdd}
+C {devices/lab_pin.sym} 280 3120 0 1 {name=l1039 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 520 3120 0 0 {name=Mpserawna W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 540 3090 0 1 {name=l1040 lab=pseraw}
+C {devices/lab_pin.sym} 500 3120 0 0 {name=l1041 lab=psenormalb}
+C {devices/lab_pin.sym} 540 3150 0 1 {name=l1042 lab=pseraw_mid}
+C {devices/lab_pin.sym} 540 3120 0 1 {name=l1043 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 780 3120 0 0 {name=Mpserawnb W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 800 3090 0 1 {name=l1044 lab=pseraw_mid}
+C {devices/lab_pin.sym} 760 3120 0 0 {name=l1045 lab=pseswappedb}
+C {devices/lab_pin.sym} 800 3150 0 1 {name=l1046 lab=vss}
+C {devices/lab_pin.sym} 800 3120 0 1 {name=l1047 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 3120 0 0 {name=Mreleasepa W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 3150 0 1 {name=l1048 lab=releaseb}
+C {devices/lab_pin.sym} 1020 3120 0 0 {name=l1049 lab=pseraw}
+C {devices/lab_pin.sym} 1060 3090 0 1 {name=l1050 lab=vdd}
+C {devices/lab_pin.sym} 1060 3120 0 1 {name=l1051 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 3120 0 0 {name=Mreleasepb W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 3150 0 1 {name=l1052 lab=releaseb}
+C {devices/lab_pin.sym} 1280 3120 0 0 {name=l1053 lab=rstb}
+C {devices/lab_pin.sym} 1320 3090 0 1 {name=l1054 lab=vdd}
+C {devices/lab_pin.sym} 1320 3120 0 1 {name=l1055 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 3120 0 0 {name=Mreleasena W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 3090 0 1 {name=l1056 lab=releaseb}
+C {devices/lab_pin.sym} 1540 3120 0 0 {name=l1057 lab=pseraw}
+C {devices/lab_pin.sym} 1580 3150 0 1 {name=l1058 lab=release_mid}
+C {devices/lab_pin.sym} 1580 3120 0 1 {name=l1059 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1820 3120 0 0 {name=Mreleasenb W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1840 3090 0 1 {name=l1060 lab=release_mid}
+C {devices/lab_pin.sym} 1800 3120 0 0 {name=l1061 lab=rstb}
+C {devices/lab_pin.sym} 1840 3150 0 1 {name=l1062 lab=vss}
+C {devices/lab_pin.sym} 1840 3120 0 1 {name=l1063 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3380 0 0 {name=Mforcepa W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 3410 0 1 {name=l1064 lab=force}
+C {devices/lab_pin.sym} -20 3380 0 0 {name=l1065 lab=rstb}
+C {devices/lab_pin.sym} 20 3350 0 1 {name=l1066 lab=vdd}
+C {devices/lab_pin.sym} 20 3380 0 1 {name=l1067 lab=vdd}
+T {hold latch: set by rst, cleared by release} -60 3430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 260 3380 0 0 {name=Mforcepb W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 3410 0 1 {name=l1068 lab=force}
+C {devices/lab_pin.sym} 240 3380 0 0 {name=l1069 lab=forceb}
+C {devices/lab_pin.sym} 280 3350 0 1 {name=l1070 lab=vdd}
+C {devices/lab_pin.sym} 280 3380 0 1 {name=l1071 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 520 3380 0 0 {name=Mforcena W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 540 3350 0 1 {name=l1072 lab=force}
+C {devices/lab_pin.sym} 500 3380 0 0 {name=l1073 lab=rstb}
+C {devices/lab_pin.sym} 540 3410 0 1 {name=l1074 lab=force_mid}
+C {devices/lab_pin.sym} 540 3380 0 1 {name=l1075 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 780 3380 0 0 {name=Mforcenb W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 800 3350 0 1 {name=l1076 lab=force_mid}
+C {devices/lab_pin.sym} 760 3380 0 0 {name=l1077 lab=forceb}
+C {devices/lab_pin.sym} 800 3410 0 1 {name=l1078 lab=vss}
+C {devices/lab_pin.sym} 800 3380 0 1 {name=l1079 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 3380 0 0 {name=Mforcebpa W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 3410 0 1 {name=l1080 lab=forceb}
+C {devices/lab_pin.sym} 1020 3380 0 0 {name=l1081 lab=releaseb}
+C {devices/lab_pin.sym} 1060 3350 0 1 {name=l1082 lab=vdd}
+C {devices/lab_pin.sym} 1060 3380 0 1 {name=l1083 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 3380 0 0 {name=Mforcebpb W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 3410 0 1 {name=l1084 lab=forceb}
+C {devices/lab_pin.sym} 1280 3380 0 0 {name=l1085 lab=force}
+C {devices/lab_pin.sym} 1320 3350 0 1 {name=l1086 lab=vdd}
+C {devices/lab_pin.sym} 1320 3380 0 1 {name=l1087 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 3380 0 0 {name=Mforcebna W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 3350 0 1 {name=l1088 lab=forceb}
+C {devices/lab_pin.sym} 1540 3380 0 0 {name=l1089 lab=releaseb}
+C {devices/lab_pin.sym} 1580 3410 0 1 {name=l1090 lab=forceb_mid}
+C {devices/lab_pin.sym} 1580 3380 0 1 {name=l1091 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1820 3380 0 0 {name=Mforcebnb W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1840 3350 0 1 {name=l1092 lab=forceb_mid}
+C {devices/lab_pin.sym} 1800 3380 0 0 {name=l1093 lab=force}
+C {devices/lab_pin.sym} 1840 3410 0 1 {name=l1094 lab=vss}
+C {devices/lab_pin.sym} 1840 3380 0 1 {name=l1095 lab=vss}

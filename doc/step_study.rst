@@ -1,0 +1,50 @@
+Time-step study of the pipeline bench
+=====================================
+
+The pipeline bench bounds the largest transient step at 1 ns, and a dummy PWL source places a
+corner every ``SAMPLING_STEP_NS`` from 0.5 ns to 5 ns after every clock edge. The window holds the
+top-plate opening and the comparator strobe of each stage at every corner, so each sampling
+instant of a moving input is taken with the fine step. The default is 0.1 ns, and
+``ARAPIPECAL_SAMPLING_STEP_NS`` overrides it for this study.
+
+The study ran at ff_hot, the corner at which the 1 ns step had cost most. It used the circuits of
+commit 9ef0eac and the bench of commit 1579b5f, except that the forced-bit runs were then three
+decks instead of one (the same stages and cases). ``make step-study`` repeats it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step at the sampling instants
+     - SNDR (dB)
+     - SFDR (dB)
+     - Largest code error (LSB)
+     - Run time (min)
+     - Run
+   * - 1 ns (no breakpoints)
+     - 54.33
+     - 60.11
+     - not printed then
+     - 25.9
+     - ``signoff sim signoff/arapipecal.toml pipeline --corner ff_hot`` on commit fca5519
+   * - 0.1 ns
+     - 57.916
+     - 62.033
+     - 0.408
+     - 25.0
+     - ``ARAPIPECAL_SAMPLING_STEP_NS=0.1 signoff sim signoff/arapipecal.toml pipeline --corner ff_hot``
+   * - 0.05 ns
+     - 57.916
+     - 62.033
+     - 0.408
+     - 35.9
+     - ``ARAPIPECAL_SAMPLING_STEP_NS=0.05 signoff sim signoff/arapipecal.toml pipeline --corner ff_hot``
+
+Halving the step from 0.1 ns to 0.05 ns left every bit of the 32-sample record unchanged, so the
+SNDR did not move (the limit of the study is 0.3 dB). The residues at the instants at which the
+next stage takes them differ by at most 0.037 mV in stage 1, 0.072 mV in stage 2 and 0.140 mV in
+stage 3, which is 0.02 mV referred to the input in each case. The breakpoints cost nothing in run
+time at 0.1 ns, because the 1 ns bound had already forced small steps near the clock edges.
+
+The same ff_hot runs printed an output common-mode error of 152 mV in stage 1 at the first
+sample of the record, falling to 4 mV by the ninth. That is the slow CMFB convergence of review
+finding R26, and the ``pipeline_common_mode`` row now holds it.
