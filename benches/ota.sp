@@ -235,6 +235,7 @@ foreach c $cases
   echo "cm_crossover_{$c}_mhz = $&fcm_mhz"
   echo "feedback_factor_{$c} = $&beta"
   echo "gain_{$c}_db = $&a0"
+  echo "gain_swing_db = $&asw"
   echo "gain_swing_{$c}_db = $&asw"
   echo "gbw_{$c}_mhz = $&gbw_mhz"
 end

@@ -54,7 +54,7 @@ ROUNDS = 2
 FIRST_CASE_PERIOD = 4
 # The CMFB gate of each OTA floats at DC, so the operating point leaves it at 0 V; start it near
 # its switched steady state, which the first periods then refine.
-CMFB_START = 0.7
+CMFB_START = 0.65
 CORE_STAGES = ["xs%d" % k for k in range(1, 11)] + ["xsa", "xsb"]
 
 
