@@ -307,8 +307,8 @@ def main(in_place):
         figures = ngspice.finish(core)
         stages = in_place_stages(work / "outputs.txt", reads)
     else:
-        stages, _ = stage_figures(stage_runs(env, work))
         figures = ngspice.finish(core)
+        stages, _ = stage_figures(stage_runs(env, work))
     if "power_mw" not in figures:
         raise ngspice.SimulationError("the pipeline run printed no power")
 

@@ -82,9 +82,9 @@ def main():
     reference = ngspice.start("reference", core_deck(env, "arapipecal ten-stage reference run", periods), work / "reference")
     removal = ngspice.start("removal", core_deck(env, "arapipecal stage 3 out and back", periods, controls(vdd)),
                             work / "removal")
-    stages, unit = stage_figures(stage_runs(env, work))
     ngspice.finish(reference)
     ngspice.finish(removal)
+    stages, unit = stage_figures(stage_runs(env, work))
 
     ten = encode_run(*ngspice.read_wrdata(work / "reference/bits.txt", 12), stages, unit, False, vdd)
     moved = encode_run(*ngspice.read_wrdata(work / "removal/bits.txt", 12), stages, unit, True, vdd)

@@ -38,6 +38,46 @@ OTA
    * - Feedback factor read low at 100 Hz.
      - Gate leakage.
      - Read at 1 MHz.
+   * - Gain with the outputs at 0.4 V a side fell to 41 dB at ff and ss, 1.71 V, 85 C (64 dB at
+       zero swing).
+     - With the output at 1.3 V, the fold source and the PMOS cascode share 0.41 V. The I·R cascode
+       bias gave the fold sources 0.30 V, which left the cascodes 0.10 V against 0.215 V of vdsat,
+       and the I·R drop rose with temperature and ignored vdd.
+     - Fold sources four times wider at L = 0.75 um (vdsat 0.10 V at 85 C) and PMOS cascodes 3.3
+       times wider at L = 0.45 um (0.11 V). Each cascode gate comes from a narrow diode run at 13 to
+       19 times the cascode current density, so the fold sources get 0.12 to 0.22 V and the sinks sit
+       0.08 to 0.11 V above vdsat, following the overdrive rather than vdd. The gain over the swing is
+       at least 61.7 dB at every supply and temperature crossing of ss_cold and ff_hot.
+   * - With the narrow-diode bias and fold sources twice as wide, gain at zero swing fell to 63 dB
+       at tt.
+     - At 0.15 V drain-source and 0.10 V vdsat, the fold sources had three times the output
+       conductance they had at 0.28 V.
+     - Fold sources widened again, so that vdsat fell to 0.08 V at tt. Gain is 67.6 dB at tt.
+   * - The unloaded stage 10 loop had 57 deg of phase margin.
+     - The wider fold sources and cascodes load the fold node, and stage 10 drives only its
+       comparator.
+     - A 10 fF differential MIM across the unit OTA outputs, with the larger CMFB refresh
+       capacitors, holds at least 63.9 deg.
+   * - The output common mode was still 11 mV low in the fourth amplify phase at ff_hot, and 157 mV
+       off in the first at ss_cold.
+     - Equal sense and refresh capacitors remove only half of an error a period. The CMFB start
+       value of 0.7 V lies up to 70 mV above the steady-state gate voltage (0.63 V at ff_hot, 0.68 V
+       at ss_cold), and the sink gate capacitance, about ten times the CMFB capacitors, turns that
+       into up to 0.4 V of output error in the first period.
+     - Sense capacitors at the minimum MIM size and refresh capacitors six to sixteen times larger,
+       and a start value of 0.65 V. The error in the fourth period is at most 4.0 mV.
+   * - With 93 fF refresh capacitors, stage 1's output common mode was still 6.1 mV low in the
+       fourth amplify phase at ff_hot, against 3.4 mV for the same stage on the ring bus.
+     - The remaining decay of the start error plus the refresh switches' charge injection, both of
+       which shrink as the refresh capacitor grows. The two were not separated.
+     - Stage 1's refresh capacitors raised to 150 fF, giving 4.0 mV.
+   * - A mismatch sample stopped with "Pclm is not positive" on the NMOS cascodes (W = 7 um,
+       L = 0.5 um).
+     - ngspice selects the kit's model bin by the total width, and 7 um with 0.5 um sits at the corner
+       of two bins. Many OTA devices sat on bin edges (W = 1, 5 or 7 um, L = 0.15, 0.35, 0.5 or
+       1 um).
+     - Every OTA device has its total width, finger width and length at least 3 % away from a bin
+       edge (lengths 0.16, 0.4, 0.45, 0.6, 0.75, 1.2 and 1.5 um).
 
 Comparator, bootstrap switch and clocks
 ---------------------------------------
@@ -58,6 +98,27 @@ Comparator, bootstrap switch and clocks
    * - Early lead of 0.45 ns at tt.
      - Equal delay inverters before and after the early tap.
      - Channel lengths of 0.4 and 0.7 um before and after the tap.
+   * - At ss_cold, 10 uV past the trip point, q fell from 1.71 V to 0 V and back although the
+       decision repeated the last one.
+     - Near metastability both StrongARM outputs fall together past the output inverters'
+       thresholds, so set and clear reached the NOR latch at the same time.
+     - Each buffer PMOS takes its source from the opposite StrongARM output, so set or clear rises
+       only once the outputs have split by a threshold. q now moves by 6 mV at most, and the
+       1 mV decision takes 1.25 ns at ss_cold instead of 0.99 ns.
+   * - The 10 uV hold cases decided the wrong way in 10 of 30 mismatch samples.
+     - The bisection ran with a 20 ps step and the hold cases with 10 ps, which moved the
+       simulated trip point by more than 10 uV.
+     - Both use the same step.
+   * - Early lead of 0.4965 ns at ff, 1.89 V, -40 C and 0.897 ns at ss, 1.71 V, 85 C.
+     - The lead spreads by a factor of 1.80 between those two points and sat low in its window.
+       Delays made of a poly resistor and MIM capacitor, of low-threshold inverters, or of short
+       inverters loaded by MIM capacitors spread by 2.04 to 2.18.
+     - Lead inverters at L = 0.73 um centre the lead: 0.527 and 0.947 ns.
+   * - While rst was high the OTA outputs floated to 1.52 V.
+     - phase_sel used rst only to clear the swap, so a stage kept alternating its phases (or,
+       with the clock stopped, could sit in neither) and its OTA output reset was not held.
+     - rst sets a hold latch in each phase_sel that forces ps and pse high and pa low. The hold
+       clears only while the stage's own (unforced) pse is high, so no phase is cut short.
    * - Bootstrap control device stressed to 2.17 V at turn-on.
      - The floating bottom plate dipped to -0.34 V while the gate charged.
      - The bottom plate is held by a delayed release signal made from phi, and the top-to-gate PMOS
@@ -68,6 +129,130 @@ Comparator, bootstrap switch and clocks
    * - Spikes of -0.3 V and +2.0 V on the release node.
      - phi coupled through the gate of a long-channel NMOS.
      - A short switch NMOS in series with a long fixed-gate NMOS, and an 18 fF MIM on the node.
+
+Comparator layout
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - The first extracted comparator never set q.
+     - Full-length tracks put 13 fF between set and clear, so a rising set pulled clear up.
+     - Each track runs only as far as its terminals.
+   * - Systematic offset of 1.1 mV in the extracted comparator.
+     - Stacked tracks gave outn 2.6 fF more than outp. Its straps were longer and crossed the outp
+       track, and every guard-ring strap sat on the left of its device.
+     - Differential pairs use two tracks crossed over at the centre, ring straps sit on the outer
+       side, and the input pair is common centroid as ABBA BAAB, which the mirror image swaps.
+       The offset is 0.07 to 0.10 mV over the three corners.
+   * - The extracted comparator took 2.35 ns (tt) and 3.36 ns (ss_cold) from strobe to q for
+       1 mV, against 0.97 and 1.25 ns for the schematic, and at ss_cold it did not resolve 10 uV
+       within the bench's 6 ns strobe.
+     - About 24 fF of wiring on each output and 17 fF on each pair drain. All devices stood in
+       one 89 um row, each in its own guard ring, so the outputs and drains ran across most of
+       it.
+     - Two rows, with the input pair and tail below the rest, and the most loaded nets on the
+       nearest tracks: 17 fF on each output, 1.95 ns (tt), 2.61 ns (ss_cold) and 1.55 ns
+       (ff_hot).
+   * - After the move to two rows the systematic offset rose to 5.8 mV.
+     - The risers joining a net's tracks sat where its terminals happened to fall, so the two
+       sides of each pair got risers of different lengths in different places.
+     - The risers of the two nets of a pair sit at mirror-image places: 0.003 mV.
+   * - In the extracted comparator a 10 uV input past the trip point found after a low decision
+       was decided low after a high one.
+     - The trip point moves by 6 to 13 uV with the last decision in the extracted netlist.
+     - The hold case is measured 10 uV past the trip point found after the same decision.
+
+Capacitor array
+---------------
+
+Stage 1's sampling and feedback capacitors, 9 and 10 MIM units of 4.98 by 4.98 um a side, form
+the leaf cell cap_array_s1. The units fill a core of 9 by 5 places inside a ring of dummies, with
+seven more dummies in the middle of the core. Each p unit has its n twin at the point reflection
+through the centre, and Cs and Cf of each side have their centroid at the centre, so a linear
+gradient cancels in Cs/Cf and between the sides.
+
+Top plates reach metal4 tracks in the row gaps, one net to a gap and three gaps to a net, which
+meet on a spine at each end of the array. A unit in an even row reaches xp above it and xn below
+it, and a unit in an odd row the other way round, so every unit has one track of each net beside
+it. Bottom plates drop to metal1 tracks under their row, which leave to the left for the p side
+and to the right for the n side. A metal3 band under each summing node track, metal2 patches over
+the bottom plate tracks in each column gap and a metal4 fence between neighbouring units keep the
+summing node wiring away from the bottom plates. Dummies, bands, patches and fences are tied to
+vss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Port
+     - Function
+   * - xp, xn
+     - summing nodes (top plates)
+   * - bsp, bsn
+     - bottom plates of Cs
+   * - bfp, bfn
+     - bottom plates of Cf
+   * - vss
+     - dummies and shields
+
+Extracted with its wiring, the array gives the following figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Cs, p and n (fF)
+     - 498.49, 498.48
+     - 572.71, 572.70
+     - 430.91, 430.90
+   * - Cf, p and n (fF)
+     - 553.78, 553.77
+     - 636.24, 636.24
+     - 478.69, 478.69
+   * - largest deviation of Cs/Cf from 0.9 (%)
+     - 0.018
+     - 0.016
+     - 0.021
+   * - Cs/Cf, p against n (%)
+     - 0.0005
+     - 0.0004
+     - 0.0006
+   * - summing node to all but its own bottom plates (fF)
+     - 79.7
+     - 79.7
+     - 79.7
+
+With this netlist in place of the schematic's array, stage 1's settling error at ss_cold rose
+from 0.0009 % to 0.0031 % into the next stage and from 0.0004 % to 0.0026 % into the ring bus.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Netlisting stage 1's MDAC reported the array's symbol missing.
+     - xschem looks for symbols on its library path, not beside the schematic.
+     - The MDAC names the symbol by its path from the project root, where the netlists are
+       written.
+   * - 95 fF from each summing node to vss and substrate, with a solid metal3 vss plane around
+       the units and metal2 bottom plate tracks.
+     - The summing node tracks ran over the plane, and the fringe of their edges made most of it.
+     - The plane was cut back to strips in the column gaps: 59 fF.
+   * - Cs/Cf 0.092 % above 0.9 once the plane had gone from the row gaps.
+     - The summing node tracks reached the bottom plate tracks through the gaps between units,
+       more the Cs tracks, which lay nearer the row gaps. The top plates also saw the bottom plates
+       of the next row.
+     - Bottom plate tracks in metal1 under vss metal2 patches in each column gap gave 0.059 %.
+       A metal3 band back under each summing node track, with the tracks narrowed to 0.3 um, gave
+       0.018 % at 80 fF.
 
 Stage and converter
 -------------------
@@ -106,3 +291,39 @@ Stage and converter
        stored the wrong common mode and the OTA saturated.
      - The reset is a low-threshold transmission gate in every OTA size. The unit stage's residue
        then lies within 0.3 mV of G x - s D at ss_cold.
+
+Front end
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - While stage 1 was out, stage 2 sampled the converter input through 2.03 kohm at 0.9 V at
+       ss_cold (HD3 -43.7 dBc at 4.84 MHz) and 0.6 to 1.6 ns after stage 1.
+     - The input passed inmux's plain transmission gate and then stage 2's own residue gate in
+       series.
+     - Stage 2 takes the input through a bootstrapped bypass, a half-size copy of stage 1's switch
+       (214 ohm against 104 ohm at ss_cold), straight onto its bottom plates. The residue gate is
+       off in bypass, and inmux now feeds only the comparator, so the comparator and the MDAC
+       still see the same input.
+   * - With the bypass in place stage 2 still sampled 0.047 ns (tt) and 0.096 ns (ss_cold) ahead
+       of stage 1.
+     - The first inverter of each top-plate buffer had the same size in both stages, so stage 2's
+       drove half the load and switched earlier.
+     - Stage 1's first buffer inverters are doubled, which makes stage 2's whole top-plate drive a
+       half-size copy: 0.007, 0.035 and 0.018 ns at tt, ss_cold and ff_hot.
+   * - The first bypass switch, scaled down in every device, reached 1.927 V at ss_cold across
+       its gate-discharge cascode.
+     - Its discharge device was already at minimum width, so it pulled the cascode source down
+       faster than the half-width cascode let the boosted gate follow.
+     - The cascode and the bottom discharge device keep stage 1's widths: 1.870 V at ss_cold.
+   * - Bootstrap switch stressed to 1.954 V at ss, 1.89 V, -40 C (1.944 V at ff).
+     - At turn-on, phi coupled through the gate overlaps of the control devices and lifted the
+       control node 67 mV above vdd, across the control start device, while the capacitor bottom
+       dipped 28 mV below ground.
+     - A 3 by 3 um MIM capacitor on the control node and a charge device of twice the width hold both:
+       1.924 V at ss and 1.918 V at ff, 1.89 V and -40 C, with the bypass switch included.

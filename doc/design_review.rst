@@ -116,3 +116,125 @@ marked *planned* belongs to a part that is not built yet and stands in ``signoff
      - The ring calibration solves the two spares' offsets from two linear equations, or damps the
        update by one half, and its stop test includes the offsets.
      - planned: model and logic bench with seeded common offsets of the spares.
+
+Review of the first-cut design
+------------------------------
+
+The first-cut converter was reviewed as at a design review, with short benches run at the locked
+corners and at crossings of the specification's ranges, and its fixes were reviewed again by
+reading (R31 to R35).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 26 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R19
+     - With a moving input, a 1 ns largest step moved stage 1's residue by up to 3.3 mV at ff_hot,
+       and the SNDR read 54.3 dB against 59.1 dB for an ideal quantiser with the same weights.
+     - serious
+     - A dummy PWL source puts a corner every 0.1 ns from 0.5 to 5 ns after every clock edge, so
+       each top-plate opening and strobe is taken with a 0.1 ns step.
+     - Step study at ff_hot (``doc/step_study.rst``): 57.92 dB at 0.1 ns and at 0.05 ns, every bit
+       equal.
+   * - R20
+     - With bits 8 to 10 held constant the SNDR stays above 40 dB, so a dead comparator in a late
+       stage signs off.
+     - serious
+     - Own row ``code_error``: largest code against the fitted input, at most 0.5 LSB at every
+       corner.
+     - ``code_error`` row; unit test ``test_code_error_sees_a_dead_last_stage``. No planted fault
+       on the pipeline bench, since a fault reruns its row at every corner (R5).
+   * - R21
+     - The removal bench never runs the removed stage's calibration cases, so the technique is
+       not run on transistors.
+     - serious
+     - A removal-and-measure bench with the ring digitising each calibration residue.
+     - planned: listed in ``signoff/pending`` with the model and the calibration logic.
+   * - R22
+     - While stage 1 is out, stage 2 samples the input through a plain transmission gate: HD3
+       -43.7 dBc at 4.84 MHz at ss_cold, and stage 2 samples 0.6 ns (tt) to 1.6 ns (ss_cold)
+       after stage 1.
+     - serious
+     - FRONTEND_FIX
+     - FRONTEND_TEST
+   * - R23
+     - At ff and ss, 1.71 V, 85 C, gain at 0.4 V a side fell to 41 dB, and stage 1's residue lay
+       2.7 mV below G x - D.
+     - serious
+     - PMOS fold sources and cascodes at vdsat of 0.15 V or less, cascode gates from narrow diodes
+       that follow the overdrive.
+     - Rows ``ota_gain_swing``, ``ota_gain_swing_hot_low_supply`` (61.7 dB worst) and
+       ``settle_static_error``.
+   * - R24
+     - Bootstrap stress 1.954 V at ss, 1.89 V, -40 C.
+     - serious
+     - BOOTSTRAP_FIX
+     - Row ``bootstrap_stress_cold_high_supply``.
+   * - R25
+     - Early-phase lead 0.4965 ns at ff, 1.89 V, -40 C.
+     - serious
+     - Lead inverters lengthened to centre the lead in its window (0.527 and 0.947 ns at the two
+       ends). Delays that track the corners better were tried and spread more.
+     - Rows ``clock_early_lead_cold_high_supply`` and ``clock_early_lead_hot_low_supply``.
+   * - R26
+     - The CMFB removed 40 to 45 % of a common-mode error a period, and the outputs floated to
+       1.52 V while rst was high.
+     - moderate
+     - Refresh capacitors six to sixteen times the sense capacitors, CMFB start at 0.65 V, and
+       rst holds every stage in its sampling phase.
+     - Rows ``pipeline_common_mode``, ``settle_common_mode`` and ``phase_reset_state``; the
+       pipeline bench prints the forced-bit runs' common mode too.
+   * - R27
+     - At ss_cold, 10 uV past the trip point, q fell to 0 V and back on a repeated decision.
+     - moderate
+     - Each output buffer's PMOS takes its source from the opposite StrongARM output, so set or
+       clear rises only on a resolved decision.
+     - Row ``comparator_hold``.
+   * - R28
+     - Unit OTA offset sigma 3.13 mV against the 3 mV budget.
+     - moderate
+     - Input pairs resized.
+     - Rows ``ota_offset_s1``, ``ota_offset_s2`` and ``ota_offset_unit`` (30 samples).
+   * - R29
+     - A mismatch sample stopped in BSIM4's parameter check on a device at a model bin edge.
+     - kit trap
+     - Every OTA device at least 3 % from a bin edge.
+     - Whole-pipeline mismatch runs (``make mismatch``), see the README.
+   * - R30
+     - CI peaked at 23.1 GB with nothing capping concurrency.
+     - moderate
+     - The forced-bit runs of the three stage kinds share one deck, and ``signoff run`` takes four
+       jobs. ``.ci/run`` prints its wall time and peak memory.
+     - The CI run recorded in the README.
+   * - R31
+     - The bypass alone cannot bring stage 2 within 0.1 ns of stage 1.
+     - serious
+     - See R22.
+     - See R22.
+   * - R32
+     - A cascode bias alone cannot make headroom at 1.71 V.
+     - serious
+     - See R23.
+     - See R23.
+   * - R33
+     - A drawn comparator's systematic offset is shared by all twelve stages.
+     - serious
+     - Mirror-symmetric comparator layout.
+     - Row ``comparator_systematic_offset`` in ``signoff/comparator.toml`` (extracted, at most
+       1 mV at every corner).
+   * - R34
+     - ``at`` reaches no process or resistor-capacitor crossing.
+     - moderate
+     - ``benches/crossings.toml`` adds sf, fs and opposite R and C corners, and ``make crossings``
+       runs the short benches there.
+     - ``doc/crossings-blocks.md`` and ``doc/crossings-stage.md``.
+   * - R35
+     - Whole-core removal runs at three corners would not fit CI's memory.
+     - moderate
+     - Whole-core removal runs at tt only.
+     - ``removal`` rows at tt.

@@ -402,5 +402,487 @@ proc comparator {} {
     gds write comparator.gds
 }
 
+# Stage 1's MIM units in a common-centroid array. S and F are Cs and Cf of the p side, s and f
+# those of the n side and D a dummy, with rows from the bottom. Each p unit has its n twin at the
+# point reflection through the centre, and Cs and Cf of each side have their centroid there too.
+proc cap_array_s1 {} {
+    load cap_array_s1_unit -silent
+    box values 0 0 0 0
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 4.98 l 4.98}]
+    save cap_array_s1_unit
+    load cap_array_s1 -silent
+    box values 0 0 0 0
+
+    set pattern {fssFDFSfS SFfDSsfFs FfSDDDsFf SfFSsDFfs sFsfDfSSF}
+    set columns 11
+    set rows 7
+    set pitch_x 9.5
+    set pitch_y 9.0
+    set kinds {}
+    for {set j 0} {$j < $rows} {incr j} {
+        for {set i 0} {$i < $columns} {incr i} {
+            set kind D
+            if {$i > 0 && $i < $columns - 1 && $j > 0 && $j < $rows - 1} {
+                set kind [string index [lindex $pattern [expr {$j - 1}]] [expr {$i - 1}]]
+            }
+            dict set kinds $i,$j $kind
+        }
+    }
+    set width [expr {($columns - 1) * $pitch_x}]
+    set height [expr {($rows - 1) * $pitch_y}]
+
+    # unit outline: bottom plate, MIM layer, top plate and the bottom contact on the right
+    set plate_x 3.42
+    set mim_left -3.22
+    set mim_y 2.49
+    set top_left -3.025
+    set top_y 2.295
+    set contact_right 3.40
+
+    # one net per track: bottom plates run in metal1 under the rows, p side to the left,
+    # and summing nodes in metal4 in the row gaps, xp to the left
+    set bottom_y {S 1.8 F 0.6 f -0.6 s -1.8}
+    set bottom_net {S bsp F bfp s bsn f bfn}
+    set joiner_x [list S -11.0 F -12.5 s [expr {$width + 11.0}] f [expr {$width + 12.5}]]
+    set stub_x -0.73
+    set via2_x 2.35
+    set track_half 0.15
+    set spine_left -7.6
+    set spine_right -6.6
+
+    # vss in metal3, 1.34 um clear of every MIM layer: a strip in each column gap, a band under
+    # each summing node track, and beside the array over the bottom plate tracks and joiners
+    for {set i 0} {$i < $columns - 1} {incr i} {
+        set x [expr {$i * $pitch_x}]
+        paint_rect m3 [expr {$x + $plate_x + 0.4}] -4.0 [expr {$x + $pitch_x + $mim_left - 1.34}] [expr {$height + 4.0}]
+    }
+    for {set j 0} {$j < $rows - 1} {incr j} {
+        set y [expr {$j * $pitch_y}]
+        paint_rect m3 -3.0 [expr {$y + $mim_y + 1.34}] [expr {$width + 3.0}] [expr {$y + $pitch_y - $mim_y - 1.34}]
+    }
+    foreach side {-1 1} {
+        set edge [expr {$side < 0 ? 0.0 : $width}]
+        set cover_inner [expr {$edge + $side * 10.0}]
+        set cover_outer [expr {$edge + $side * 16.5}]
+        paint_rect m3 [expr {min($cover_inner, $cover_outer)}] -4.0 [expr {max($cover_inner, $cover_outer)}] [expr {$height + 4.0}]
+        for {set j 1} {$j < $rows - 1} {incr j} {
+            set y [expr {$j * $pitch_y}]
+            set inner [expr {$edge - $side * 3.0}]
+            paint_rect m3 [expr {min($cover_inner, $inner)}] [expr {$y - 3.0}] [expr {max($cover_inner, $inner)}] [expr {$y + 3.0}]
+        }
+    }
+
+    # units, dummies tied to vss in metal4, and a metal4 fence midway across each column gap
+    # that keeps a unit's bottom contact away from its neighbour's top plate
+    set fence_y [expr {$pitch_y / 2.0 - $track_half - 0.5}]
+    set fence_left [expr {($contact_right + $pitch_x + $top_left) / 2.0 - 0.5}]
+    dict for {key kind} $kinds {
+        lassign [split $key ,] i j
+        set x [expr {$i * $pitch_x}]
+        set y [expr {$j * $pitch_y}]
+        box position [on_grid $x]um [on_grid $y]um
+        getcell cap_array_s1_unit child 0 0
+        if {$kind eq "D"} {
+            paint_rect m4 [expr {$x + $fence_left - $pitch_x}] [expr {$y - $fence_y}] \
+                [expr {$x + $fence_left}] [expr {$y + $fence_y}]
+        }
+        if {$i < $columns - 1} {
+            paint_rect m4 [expr {$x + $fence_left}] [expr {$y - $fence_y}] \
+                [expr {$x + $fence_left + 1.0}] [expr {$y + $fence_y}]
+            paint_rect via3 [expr {$x + $fence_left + 0.06}] [expr {$y - 1.5}] [expr {$x + $fence_left + 0.44}] [expr {$y + 1.5}]
+        }
+    }
+
+    # summing node tracks: a unit of row r reaches xp in the gap above if r is even and below
+    # if odd, xn the other way, so that each gap holds one net and both nets have three tracks
+    for {set gap 0} {$gap < $rows - 1} {incr gap} {
+        set y [expr {($gap + 0.5) * $pitch_y}]
+        if {$gap % 2} {
+            paint_rect m4 $spine_left [expr {$y - $track_half}] [expr {$width - 4.5}] [expr {$y + $track_half}]
+        } else {
+            paint_rect m4 4.5 [expr {$y - $track_half}] [expr {$width - $spine_left}] [expr {$y + $track_half}]
+        }
+    }
+    set xp_low [expr {1.5 * $pitch_y - $track_half}]
+    paint_rect m4 $spine_left $xp_low $spine_right [expr {$height + 6.0}]
+    paint_rect m4 [expr {$width - $spine_right}] -6.0 [expr {$width - $spine_left}] [expr {$height - $xp_low}]
+
+    dict for {key kind} $kinds {
+        lassign [split $key ,] i j
+        if {$kind eq "D"} {
+            continue
+        }
+        set x [expr {$i * $pitch_x}]
+        set y [expr {$j * $pitch_y}]
+        set row [expr {$j - 1}]
+        set up [expr {($row % 2 == 0) == ($kind in {S F}) ? 1 : -1}]
+        paint_rect m4 [expr {$x + $stub_x - 0.5}] [expr {$y + $up * ($top_y - 0.2)}] \
+            [expr {$x + $stub_x + 0.5}] [expr {$y + $up * $pitch_y / 2.0}]
+        via23 [expr {$x + $via2_x}] [expr {$y + [dict get $bottom_y $kind]}]
+        via12 [expr {$x + $via2_x}] [expr {$y + [dict get $bottom_y $kind]}]
+    }
+
+    # bottom plate tracks in metal1 under each row, joined in metal2 beside the array; where a
+    # track crosses a column gap, a vss patch of metal2 hides it from the summing node tracks
+    for {set j 1} {$j < $rows - 1} {incr j} {
+        set y [expr {$j * $pitch_y}]
+        for {set i 0} {$i < $columns - 1} {incr i} {
+            set x [expr {$i * $pitch_x}]
+            paint_rect m2 [expr {$x + $plate_x - 0.22}] [expr {$y - 2.3}] [expr {$x + $pitch_x - $plate_x + 0.22}] [expr {$y + 2.3}]
+            paint_rect via2 [expr {$x + $plate_x + 0.66}] [expr {$y - 1.5}] [expr {$x + $plate_x + 1.24}] [expr {$y + 1.5}]
+        }
+        foreach kind {S F s f} {
+            set track_y [expr {$y + [dict get $bottom_y $kind]}]
+            set joiner [dict get $joiner_x $kind]
+            if {$kind in {S F}} {
+                paint_rect m1 [expr {$joiner - 0.25}] [expr {$track_y - 0.2}] \
+                    [expr {$width - $pitch_x + $via2_x + 0.5}] [expr {$track_y + 0.2}]
+            } else {
+                paint_rect m1 [expr {$pitch_x + $via2_x - 0.5}] [expr {$track_y - 0.2}] \
+                    [expr {$joiner + 0.25}] [expr {$track_y + 0.2}]
+            }
+            via12 $joiner $track_y
+        }
+    }
+    foreach kind {S F} {
+        set x [dict get $joiner_x $kind]
+        paint_rect m2 [expr {$x - 0.25}] -6.0 [expr {$x + 0.25}] [expr {$height - $pitch_y + 2.0}]
+    }
+    foreach kind {s f} {
+        set x [dict get $joiner_x $kind]
+        paint_rect m2 [expr {$x - 0.25}] [expr {$pitch_y - 2.0}] [expr {$x + 0.25}] [expr {$height + 6.0}]
+    }
+
+    set middle [expr {($spine_left + $spine_right) / 2.0}]
+    pin xp m4 $middle [expr {$height + 5.7}] 1
+    pin xn m4 [expr {$width - $middle}] -5.7 2
+    set number 3
+    foreach kind {S F s f} {
+        set x [dict get $joiner_x $kind]
+        pin [dict get $bottom_net $kind] m2 $x [expr {$kind in {S F} ? -5.7 : $height + 5.7}] $number
+        incr number
+    }
+    pin vss m3 -16.0 [expr {$height / 2.0}] $number
+
+    save cap_array_s1
+    gds write cap_array_s1.gds
+}
+
+# Stage 1's OTA in four blocks of two rows each, stacked as input pair, pmos, nmos and
+# switches, with the cmfb capacitors below. The outn half of every pair lies left of x = 0
+# and the outp half is its mirror image. Each block's tracks run out to metal4 channels
+# beside the blocks, those of the outp half on the right and all others on the left.
+proc ota_s1 {} {
+    set gap_same 0.3
+    set gap_other 1.2
+    set track_pitch 1.4
+    set twin {foldn foldp foldp foldn outn outp outp outn sinkn sinkp sinkp sinkn
+        refrn refrp refrp refrn inp inn inn inp}
+
+    # right half of a row: the left half reflected, with each net swapped for its twin
+    set mirror {{devices twin} {
+        lmap device [lreverse $devices] {
+            lassign $device type w l left gate right
+            list $type $w $l {*}[lmap net [list $right $gate $left] {
+                expr {[dict exists $twin $net] ? [dict get $twin $net] : $net}}]
+        }
+    }}
+
+    # centres of the devices as place_rows sets them
+    set positions {{rows gap_same gap_other} {
+        set placed {}
+        foreach devices $rows position {upper lower} {
+            set width 0.0
+            set previous ""
+            foreach entry $devices {
+                lassign $entry type w l
+                lassign [device_size $type $w $l] pitch gate_offset ring_offset half_width
+                if {$previous ne ""} {
+                    set width [expr {$width + ($previous ne $type ? $gap_other : \
+                        ($type eq "pfet" ? 0.0 : $gap_same))}]
+                }
+                set width [expr {$width + 2 * $half_width}]
+                set previous $type
+            }
+            set x [expr {-$width / 2.0}]
+            set previous ""
+            set extent 0.0
+            foreach entry $devices {
+                lassign $entry type w l
+                lassign [device_size $type $w $l] pitch gate_offset ring_offset half_width half_height
+                if {$previous ne ""} {
+                    set x [expr {$x + ($previous ne $type ? $gap_other : \
+                        ($type eq "pfet" ? 0.0 : $gap_same))}]
+                }
+                set x [expr {$x + $half_width}]
+                lappend placed [list $position $x {*}$entry]
+                set extent [expr {max($extent, $half_height)}]
+                set x [expr {$x + $half_width}]
+                set previous $type
+            }
+            dict set placed_extent $position $extent
+        }
+        list $placed $placed_extent
+    }}
+
+    # where a net's track on one side ends nearest the outside: layer, y and x
+    set track_end {{placed extent regions track_pitch region net side} {
+        set upper [dict get $extent upper]
+        set lower [dict get $extent lower]
+        set gates [llength [dict get $regions gates]]
+        set lower_y [expr {-$upper - 1.0 - ($gates - 1) * $track_pitch - 1.0 - $lower}]
+        set names [dict get $regions $region]
+        set order [expr {$region eq "above" ? [lreverse [lsearch -all -glob $names *]] : \
+            [lsearch -all -glob $names *]}]
+        set found -1
+        set split 0
+        foreach j $order {
+            set pair [split [lindex $names $j]/[lindex $names $j] /]
+            if {[lindex $pair [expr {$side eq "left" ? 0 : 1}]] eq $net} {
+                set found $j
+                set split [expr {[lindex $pair 0] ne [lindex $pair 1]}]
+                break
+            }
+        }
+        switch $region {
+            above {set y [expr {$upper + 1.0 + $found * $track_pitch}] ; set layer m3}
+            gates {set y [expr {-$upper - 1.0 - $found * $track_pitch}] ; set layer m2}
+            below {set y [expr {$lower_y - $lower - 1.0 - $found * $track_pitch}] ; set layer m3}
+        }
+        set xs {}
+        foreach item $placed {
+            lassign $item position x type w l left gate right
+            lassign [device_size $type $w $l] pitch
+            set supply [expr {$type eq "nfet" ? "vss" : "vdd"}]
+            set ring [expr {$x + ($x < 0 ? -1 : 1) * ($pitch / 2.0 + 0.46)}]
+            if {$region eq "gates"} {
+                set candidates [list $x $gate]
+            } elseif {($region eq "above") == ($position eq "upper")} {
+                set candidates [list [expr {$x - $pitch / 2.0}] $left [expr {$x + $pitch / 2.0}] $right $ring $supply]
+            } else {
+                set candidates {}
+            }
+            foreach {at name} $candidates {
+                if {$name eq $net && (!$split || ($at < 0) == ($side eq "left"))} {
+                    lappend xs $at
+                }
+            }
+        }
+        set xs [lsort -real $xs]
+        list $layer $y [expr {$side eq "left" ? [lindex $xs 0] : [lindex $xs end]}]
+    }}
+
+    # blocks: name, upper row's left half, lower row's left half, tracks, lvt cells, exports
+    set blocks {}
+
+    # input pair, nine fingers a side as ABABBABAB from the outside with a dummy beyond,
+    # and the tail with its bias diodes
+    set upper {{nfet 6 0.6 vss vss vss}}
+    foreach finger {A B A B B A B A B} {
+        lappend upper [expr {$finger eq "A" ? {nfet 6 0.6 tail inp foldn} : {nfet 6 0.6 tail inn foldp}}]
+    }
+    set lower {{nfet 1.2 0.6 vss vbn vbpc} {nfet 1.2 0.6 vss vbn vbn}}
+    for {set i 0} {$i < 20} {incr i} {
+        lappend lower {nfet 1.2 0.6 vss vbn tail}
+    }
+    lappend blocks [list ota_s1_input $upper $lower {
+        above {vss foldn/foldp foldp/foldn tail}
+        gates {inp/inn inn/inp vss vbn}
+        below {vss tail vbn vbpc}
+    } {nfet 6 0.6 top} {
+        above foldn left above foldp right above vss left above vss right
+        gates inp left gates inn right below vbn left below vbpc left
+    }]
+
+    # fold sources interdigitated with their bias mirrors outside, cascodes below
+    set upper {{pfet 27 0.75 vdd ib vbnc} {pfet 27 0.75 vdd ib vbref} {pfet 27 0.75 vdd ib vbn} {pfet 27 0.75 vdd ib ib}}
+    for {set i 0} {$i < 20} {incr i} {
+        lappend upper {pfet 27 0.75 vdd ib foldn} {pfet 27 0.75 vdd ib foldp}
+    }
+    set lower {{pfet 0.7 0.45 vdd vbpc vbpc}}
+    for {set i 0} {$i < 24} {incr i} {
+        lappend lower {pfet 5.5 0.45 foldn vbpc outn} {pfet 5.5 0.45 foldp vbpc outp}
+    }
+    lappend blocks [list ota_s1_pmos $upper $lower {
+        above {vdd foldn/foldp foldp/foldn ib vbn vbref vbnc}
+        gates {ib vbpc}
+        below {vdd foldn/foldp foldp/foldn outn/outp outp/outn vbpc}
+    } {} {
+        above foldn left above foldp right above ib left above vbn left above vbref left
+        above vbnc left above vdd left above vdd right below outn left below outp right
+        below vbpc left
+    }]
+
+    # nmos cascodes over the cmfb sinks, interdigitated
+    set upper {{nfet 0.6 1.5 vss vbnc vbnc}}
+    for {set i 0} {$i < 10} {incr i} {
+        lappend upper {nfet 3.2 0.6 sinkn vbnc outn} {nfet 3.2 0.6 sinkp vbnc outp}
+    }
+    set lower {{nfet 6 1.2 vss vbref vbref}}
+    for {set i 0} {$i < 10} {incr i} {
+        lappend lower {nfet 6 1.2 vss cmfb sinkn} {nfet 6 1.2 vss cmfb sinkp}
+    }
+    lappend blocks [list ota_s1_nmos $upper $lower {
+        above {vss outn/outp outp/outn sinkn/sinkp sinkp/sinkn vbnc}
+        gates {vbnc cmfb vbref}
+        below {vss sinkn/sinkp sinkp/sinkn vbref}
+    } {} {
+        above outn left above outp right above vbnc left above vss left above vss right
+        gates cmfb left below vbref left
+    }]
+
+    # output reset gates, cmfb switches and the phs inverter on the centre line
+    set upper {{pfet 16 0.4 vcm phsb outn} {pfet 16 0.4 vcm phsb outn}}
+    set lower {{nfet 0.5 0.16 vbref phs refrn} {nfet 0.5 0.16 cmfb pha refrn} {nfet 16 0.16 vcm phs outn}}
+    lappend blocks [list ota_s1_switch $upper $lower {
+        above {vdd outn/outp vcm phsb}
+        gates {phsb phs pha}
+        below {vss outn/outp vcm refrn/refrp cmfb vbref phsb}
+    } {pfet 16 0.4 top nfet 0.5 0.16 bottom nfet 16 0.16 bottom} {
+        above outn left above outp right above vcm left above vdd left above vdd right
+        gates phs left gates pha left below refrn left below refrp right below cmfb left
+        below vbref left below vss left below vss right
+    }]
+
+    # draw the blocks, stacked downwards with 3 um between them
+    load ota_s1 -silent
+    box values 0 0 0 0
+    set top 0.0
+    set reach 0.0
+    set points {}
+    foreach block $blocks {
+        lassign $block name upper lower regions lvt exports
+        if {$name eq "ota_s1_switch"} {
+            set upper [concat $upper {{pfet 1.2 0.16 vdd phs phsb}} [apply $mirror $upper $twin]]
+            set lower [concat $lower {{nfet 0.6 0.16 vss phs phsb}} [apply $mirror $lower $twin]]
+        } else {
+            set upper [concat $upper [apply $mirror $upper $twin]]
+            set lower [concat $lower [apply $mirror $lower $twin]]
+        }
+        load $name -silent
+        box values 0 0 0 0
+        place_rows $name [list $upper $lower] $regions $gap_same $gap_other $track_pitch
+
+        # place_rows draws standard devices; the lvt ones are redrawn in place with the same geometry
+        foreach {type w l ring} $lvt {
+            set cell [string map {. p} "${name}_${type}_w${w}_l${l}_$ring"]
+            load $cell
+            select top cell
+            erase
+            select clear
+            box values 0 0 0 0
+            set parameters [dict merge [sky130::sky130_fd_pr__${type}_01v8_lvt_defaults] \
+                [list w $w l $l nf 1 viagt [expr {$ring eq "top" ? 100 : 0}] \
+                viagb [expr {$ring eq "top" ? 0 : 100}]]]
+            sky130::sky130_fd_pr__${type}_01v8_lvt_draw $parameters
+            save $cell
+        }
+        load $name
+        save $name
+        select top cell
+        lassign [lmap value [select bbox] {expr {$value * 0.005}}] x1 y1 x2 y2
+        set reach [expr {max($reach, -$x1, $x2)}]
+        set offset [expr {$top - 3.0 - $y2}]
+        if {$top == 0.0} {
+            set offset [expr {-$y2}]
+        }
+        set top [expr {$offset + $y1}]
+        load ota_s1
+        box values 0 0 0 0
+        box position 0um [on_grid $offset]um
+        getcell $name child 0 0
+
+        lassign [apply $positions [list $upper $lower] $gap_same $gap_other] placed extent
+        foreach {region net side} $exports {
+            lassign [apply $track_end $placed $extent $regions $track_pitch $region $net $side] layer y x
+            dict lappend points $net,$side [list $layer [expr {$y + $offset}] $x]
+        }
+    }
+
+    # cmfb capacitors below the switches, sense pair inside, each side the mirror of the other
+    foreach {cell side} {ota_s1_refresh 8.5 ota_s1_sense 2} {
+        load $cell -silent
+        box values 0 0 0 0
+        sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $side l $side]]
+        save $cell
+    }
+    load ota_s1
+    box values 0 0 0 0
+    set high [expr {$top - 3.0}]
+    set middle [expr {$high - 8.0}]
+    set low [expr {$middle - 6.45}]
+    foreach {cell x plate top_net bottom_net} {
+        ota_s1_refresh -16 refrn outn refrn ota_s1_sense -4 cmfb outn cmfb
+        ota_s1_sense 4 cmfb outp cmfb ota_s1_refresh 16 refrp outp refrp
+    } {
+        box position [on_grid $x]um [on_grid $middle]um
+        if {$x < 0} {
+            getcell $cell child 0 0
+            set stub [expr {$x - 0.73}]
+        } else {
+            getcell $cell h child 0 0
+            set stub [expr {$x + 0.73}]
+        }
+        set side [expr {$x < 0 ? "left" : "right"}]
+        paint_rect m4 [expr {$stub - 0.5}] [expr {$low - 0.2}] [expr {$stub + 0.5}] $middle
+        via34 $stub $low
+        dict lappend points $top_net,$side [list m3 $low $stub]
+        if {$plate eq "cmfb"} {
+            paint_rect m3 [expr {$x - 0.5}] $middle [expr {$x + 0.5}] [expr {$high + 0.17}]
+        } else {
+            dict lappend points $plate,$side [list m3 $middle $x]
+        }
+    }
+    dict lappend points cmfb,left [list m3 $high 4]
+
+    # channels, nearest first
+    set order {
+        left {foldn outn inp vbn vbpc ib vbref vbnc cmfb refrn vcm phs pha vss vdd}
+        right {foldp outp inn refrp vss vdd}
+    }
+    set channel {}
+    dict for {side nets} $order {
+        set k 0
+        foreach net $nets {
+            set x [expr {($reach + 3.0 + $k * 1.5) * ($side eq "left" ? -1 : 1)}]
+            dict set channel $net,$side $x
+            set ys {}
+            foreach point [dict get $points $net,$side] {
+                lassign $point layer y inner
+                set half [expr {$layer eq "m3" ? 0.17 : 0.1}]
+                paint_rect $layer [expr {min($inner, $x)}] [expr {$y - $half}] [expr {max($inner, $x)}] [expr {$y + $half}]
+                if {$layer eq "m2"} {
+                    via23 $x $y
+                    paint_centred m3 $x $y 0.5 0.5
+                }
+                via34 $x $y
+                lappend ys $y
+            }
+            set half [expr {$net in {vss vdd} ? 0.5 : 0.2}]
+            paint_rect m4 [expr {$x - $half}] [expr {[tcl::mathfunc::min {*}$ys] - 0.5}] \
+                [expr {$x + $half}] [expr {[tcl::mathfunc::max {*}$ys] + 0.5}]
+            dict set channel_top $net,$side [tcl::mathfunc::max {*}$ys]
+            incr k
+        }
+    }
+
+    set number 1
+    foreach {name side} {inp left inn right outp right outn left vcm left phs left pha left ib left vdd left vss left} {
+        pin $name m4 [dict get $channel $name,$side] [dict get $channel_top $name,$side] $number
+        incr number
+    }
+    foreach name {vbref cmfb} {
+        set x [dict get $channel $name,left]
+        set y [dict get $channel_top $name,left]
+        box [on_grid [expr {$x - 0.1}]]um [on_grid [expr {$y - 0.1}]]um [on_grid [expr {$x + 0.1}]]um [on_grid [expr {$y + 0.1}]]um
+        label $name center m4
+    }
+
+    save ota_s1
+    gds write ota_s1.gds
+}
+
 comparator
+cap_array_s1
+ota_s1
 quit -noprompt

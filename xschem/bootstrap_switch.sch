@@ -26,12 +26,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 520 0 0 0 {name=Cboost model=cap_mim_m3_1 W=16
 C {devices/lab_pin.sym} 520 -30 0 1 {name=l9 lab=boosttop}
 C {devices/lab_pin.sym} 520 30 0 1 {name=l10 lab=boostbottom}
 T {boost capacitor: 0.5 pF, about 9x the gate load} 460 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 0 0 0 {name=Mchargen W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 780 0 0 0 {name=Mchargen W=8 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 800 -30 0 1 {name=l11 lab=boostbottom}
 C {devices/lab_pin.sym} 760 0 0 0 {name=l12 lab=release}
 C {devices/lab_pin.sym} 800 30 0 1 {name=l13 lab=vss}
 C {devices/lab_pin.sym} 800 0 0 1 {name=l14 lab=vss}
-T {charge devices: 1 ns time constant on 0.5 pF} 720 50 0 0 0.2 0.2 {}
+T {bottom discharge: wide, so the capacitor bottom stays at ground while the top switch turns on} 720 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 0 0 0 {name=Mreleasep W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 30 0 1 {name=l15 lab=release}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l16 lab=phi}
@@ -105,3 +105,7 @@ C {devices/lab_pin.sym} -20 520 0 0 {name=l62 lab=phib}
 C {devices/lab_pin.sym} 20 490 0 1 {name=l63 lab=vdd}
 C {devices/lab_pin.sym} 20 520 0 1 {name=l64 lab=vdd}
 T {cascode node held at vdd while on, else it floats low} -60 570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 520 0 0 {name=Ccontrol model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 260 490 0 1 {name=l65 lab=control}
+C {devices/lab_pin.sym} 260 550 0 1 {name=l66 lab=vss}
+T {phi couples into control at turn-on: this load keeps it within 30 mV of vdd} 200 570 0 0 0.2 0.2 {}

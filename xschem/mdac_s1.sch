@@ -30,126 +30,19 @@ C {devices/iopin.sym} 0 980 0 0 {name=p23 lab=vdd}
 C {devices/iopin.sym} 0 1020 0 0 {name=p24 lab=vss}
 C {devices/opin.sym} 0 1060 0 0 {name=p25 lab=sin}
 C {devices/opin.sym} 0 1100 0 0 {name=p26 lab=sinb}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 200 0 0 {name=C1 model=cap_mim_m3_1 W=4.978 L=4.978 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 400 170 0 1 {name=l1 lab=xp}
-C {devices/lab_pin.sym} 400 230 0 1 {name=l2 lab=bsp}
-T {Cs: 9 cells of 52.6 fF, identical cells keep Cs/Cf at every cap corner} 340 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 640 200 0 0 {name=C2 model=cap_mim_m3_1 W=4.978 L=4.978 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 640 170 0 1 {name=l3 lab=xp}
-C {devices/lab_pin.sym} 640 230 0 1 {name=l4 lab=bsp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 880 200 0 0 {name=C3 model=cap_mim_m3_1 W=4.978 L=4.978 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 880 170 0 1 {name=l5 lab=xp}
-C {devices/lab_pin.sym} 880 230 0 1 {name=l6 lab=bsp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 200 0 0 {name=C4 model=cap_mim_m3_1 W=4.978 L=4.978 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1120 170 0 1 {name=l7 lab=xp}
-C {devices/lab_pin.sym} 1120 230 0 1 {name=l8 lab=bsp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 200 0 0 {name=C5 model=cap_mim_m3_1 W=4.978 L=4.978 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1360 170 0 1 {name=l9 lab=xp}
-C {devices/lab_pin.sym} 1360 230 0 1 {name=l10 lab=bsp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 200 0 0 {name=C6 model=cap_mim_m3_1 W=4.978 L=4.978 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1600 170 0 1 {name=l11 lab=xp}
-C {devices/lab_pin.sym} 1600 230 0 1 {name=l12 lab=bsp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1840 200 0 0 {name=C7 model=cap_mim_m3_1 W=4.978 L=4.978 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1840 170 0 1 {name=l13 lab=xp}
-C {devices/lab_pin.sym} 1840 230 0 1 {name=l14 lab=bsp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 200 0 0 {name=C8 model=cap_mim_m3_1 W=4.978 L=4.978 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2080 170 0 1 {name=l15 lab=xp}
-C {devices/lab_pin.sym} 2080 230 0 1 {name=l16 lab=bsp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2320 200 0 0 {name=C9 model=cap_mim_m3_1 W=4.978 L=4.978 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2320 170 0 1 {name=l17 lab=xp}
-C {devices/lab_pin.sym} 2320 230 0 1 {name=l18 lab=bsp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 460 0 0 {name=C10 model=cap_mim_m3_1 W=4.978 L=4.978 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 400 430 0 1 {name=l19 lab=xp}
-C {devices/lab_pin.sym} 400 490 0 1 {name=l20 lab=bfp}
-T {Cf: 10 cells of 52.6 fF} 340 510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 640 460 0 0 {name=C11 model=cap_mim_m3_1 W=4.978 L=4.978 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 640 430 0 1 {name=l21 lab=xp}
-C {devices/lab_pin.sym} 640 490 0 1 {name=l22 lab=bfp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 880 460 0 0 {name=C12 model=cap_mim_m3_1 W=4.978 L=4.978 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 880 430 0 1 {name=l23 lab=xp}
-C {devices/lab_pin.sym} 880 490 0 1 {name=l24 lab=bfp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 460 0 0 {name=C13 model=cap_mim_m3_1 W=4.978 L=4.978 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1120 430 0 1 {name=l25 lab=xp}
-C {devices/lab_pin.sym} 1120 490 0 1 {name=l26 lab=bfp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 460 0 0 {name=C14 model=cap_mim_m3_1 W=4.978 L=4.978 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1360 430 0 1 {name=l27 lab=xp}
-C {devices/lab_pin.sym} 1360 490 0 1 {name=l28 lab=bfp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 460 0 0 {name=C15 model=cap_mim_m3_1 W=4.978 L=4.978 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1600 430 0 1 {name=l29 lab=xp}
-C {devices/lab_pin.sym} 1600 490 0 1 {name=l30 lab=bfp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1840 460 0 0 {name=C16 model=cap_mim_m3_1 W=4.978 L=4.978 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1840 430 0 1 {name=l31 lab=xp}
-C {devices/lab_pin.sym} 1840 490 0 1 {name=l32 lab=bfp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 460 0 0 {name=C17 model=cap_mim_m3_1 W=4.978 L=4.978 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2080 430 0 1 {name=l33 lab=xp}
-C {devices/lab_pin.sym} 2080 490 0 1 {name=l34 lab=bfp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2320 460 0 0 {name=C18 model=cap_mim_m3_1 W=4.978 L=4.978 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2320 430 0 1 {name=l35 lab=xp}
-C {devices/lab_pin.sym} 2320 490 0 1 {name=l36 lab=bfp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2560 460 0 0 {name=C19 model=cap_mim_m3_1 W=4.978 L=4.978 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2560 430 0 1 {name=l37 lab=xp}
-C {devices/lab_pin.sym} 2560 490 0 1 {name=l38 lab=bfp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 720 0 0 {name=C20 model=cap_mim_m3_1 W=4.978 L=4.978 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 400 690 0 1 {name=l39 lab=xn}
-C {devices/lab_pin.sym} 400 750 0 1 {name=l40 lab=bsn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 640 720 0 0 {name=C21 model=cap_mim_m3_1 W=4.978 L=4.978 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 640 690 0 1 {name=l41 lab=xn}
-C {devices/lab_pin.sym} 640 750 0 1 {name=l42 lab=bsn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 880 720 0 0 {name=C22 model=cap_mim_m3_1 W=4.978 L=4.978 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 880 690 0 1 {name=l43 lab=xn}
-C {devices/lab_pin.sym} 880 750 0 1 {name=l44 lab=bsn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 720 0 0 {name=C23 model=cap_mim_m3_1 W=4.978 L=4.978 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1120 690 0 1 {name=l45 lab=xn}
-C {devices/lab_pin.sym} 1120 750 0 1 {name=l46 lab=bsn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 720 0 0 {name=C24 model=cap_mim_m3_1 W=4.978 L=4.978 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1360 690 0 1 {name=l47 lab=xn}
-C {devices/lab_pin.sym} 1360 750 0 1 {name=l48 lab=bsn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 720 0 0 {name=C25 model=cap_mim_m3_1 W=4.978 L=4.978 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1600 690 0 1 {name=l49 lab=xn}
-C {devices/lab_pin.sym} 1600 750 0 1 {name=l50 lab=bsn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1840 720 0 0 {name=C26 model=cap_mim_m3_1 W=4.978 L=4.978 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1840 690 0 1 {name=l51 lab=xn}
-C {devices/lab_pin.sym} 1840 750 0 1 {name=l52 lab=bsn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 720 0 0 {name=C27 model=cap_mim_m3_1 W=4.978 L=4.978 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2080 690 0 1 {name=l53 lab=xn}
-C {devices/lab_pin.sym} 2080 750 0 1 {name=l54 lab=bsn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2320 720 0 0 {name=C28 model=cap_mim_m3_1 W=4.978 L=4.978 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2320 690 0 1 {name=l55 lab=xn}
-C {devices/lab_pin.sym} 2320 750 0 1 {name=l56 lab=bsn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 980 0 0 {name=C29 model=cap_mim_m3_1 W=4.978 L=4.978 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 400 950 0 1 {name=l57 lab=xn}
-C {devices/lab_pin.sym} 400 1010 0 1 {name=l58 lab=bfn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 640 980 0 0 {name=C30 model=cap_mim_m3_1 W=4.978 L=4.978 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 640 950 0 1 {name=l59 lab=xn}
-C {devices/lab_pin.sym} 640 1010 0 1 {name=l60 lab=bfn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 880 980 0 0 {name=C31 model=cap_mim_m3_1 W=4.978 L=4.978 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 880 950 0 1 {name=l61 lab=xn}
-C {devices/lab_pin.sym} 880 1010 0 1 {name=l62 lab=bfn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 980 0 0 {name=C32 model=cap_mim_m3_1 W=4.978 L=4.978 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1120 950 0 1 {name=l63 lab=xn}
-C {devices/lab_pin.sym} 1120 1010 0 1 {name=l64 lab=bfn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 980 0 0 {name=C33 model=cap_mim_m3_1 W=4.978 L=4.978 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1360 950 0 1 {name=l65 lab=xn}
-C {devices/lab_pin.sym} 1360 1010 0 1 {name=l66 lab=bfn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 980 0 0 {name=C34 model=cap_mim_m3_1 W=4.978 L=4.978 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1600 950 0 1 {name=l67 lab=xn}
-C {devices/lab_pin.sym} 1600 1010 0 1 {name=l68 lab=bfn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1840 980 0 0 {name=C35 model=cap_mim_m3_1 W=4.978 L=4.978 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1840 950 0 1 {name=l69 lab=xn}
-C {devices/lab_pin.sym} 1840 1010 0 1 {name=l70 lab=bfn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 980 0 0 {name=C36 model=cap_mim_m3_1 W=4.978 L=4.978 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2080 950 0 1 {name=l71 lab=xn}
-C {devices/lab_pin.sym} 2080 1010 0 1 {name=l72 lab=bfn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2320 980 0 0 {name=C37 model=cap_mim_m3_1 W=4.978 L=4.978 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2320 950 0 1 {name=l73 lab=xn}
-C {devices/lab_pin.sym} 2320 1010 0 1 {name=l74 lab=bfn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2560 980 0 0 {name=C38 model=cap_mim_m3_1 W=4.978 L=4.978 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2560 950 0 1 {name=l75 lab=xn}
-C {devices/lab_pin.sym} 2560 1010 0 1 {name=l76 lab=bfn}
+C {xschem/cap_array_s1.sym} 700 600 0 0 {name=x1}
+C {devices/lab_pin.sym} 760 560 0 1 {name=l1 lab=xp}
+C {devices/lab_pin.sym} 760 640 0 1 {name=l2 lab=xn}
+C {devices/lab_pin.sym} 640 560 0 0 {name=l3 lab=bsp}
+C {devices/lab_pin.sym} 640 580 0 0 {name=l4 lab=bfp}
+C {devices/lab_pin.sym} 640 620 0 0 {name=l5 lab=bsn}
+C {devices/lab_pin.sym} 640 640 0 0 {name=l6 lab=bfn}
+C {devices/lab_pin.sym} 700 700 0 1 {name=l7 lab=vss}
+T {Cs and Cf, 9 and 10 MIM cells of 52.6 fF a side in one common-centroid array} 600 730 0 0 0.2 0.2 {}
 C {devices/capa.sym} 400 1240 0 0 {name=C39 m=1 value=10f}
 C {devices/lab_pin.sym} 400 1210 0 1 {name=l77 lab=xp}
 C {devices/lab_pin.sym} 400 1270 0 1 {name=l78 lab=vss}
-T {estimated wire load} 340 1290 0 0 0.2 0.2 {}
+T {estimated wire from the array to the OTA} 340 1290 0 0 0.2 0.2 {}
 C {devices/capa.sym} 640 1240 0 0 {name=C40 m=1 value=10f}
 C {devices/lab_pin.sym} 640 1210 0 1 {name=l79 lab=xn}
 C {devices/lab_pin.sym} 640 1270 0 1 {name=l80 lab=vss}
@@ -235,13 +128,14 @@ C {devices/lab_pin.sym} 1620 1730 0 1 {name=l141 lab=sb}
 C {devices/lab_pin.sym} 1580 1760 0 0 {name=l142 lab=s}
 C {devices/lab_pin.sym} 1620 1790 0 1 {name=l143 lab=vss}
 C {devices/lab_pin.sym} 1620 1760 0 1 {name=l144 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 400 2020 0 0 {name=M17 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 2020 0 0 {name=M17 W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 1990 0 1 {name=l145 lab=vdd}
 C {devices/lab_pin.sym} 380 2020 0 0 {name=l146 lab=pse}
 C {devices/lab_pin.sym} 420 2050 0 1 {name=l147 lab=pse_inv}
 C {devices/lab_pin.sym} 420 2020 0 1 {name=l148 lab=vdd}
 T {phase buffers: two stages each, so edges keep their order} 340 2070 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 2020 0 0 {name=M18 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {top-plate buffers twice stage 2's, so the two stages open their top plates together} 1300 2070 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 2020 0 0 {name=M18 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 660 1990 0 1 {name=l149 lab=pse_inv}
 C {devices/lab_pin.sym} 620 2020 0 0 {name=l150 lab=pse}
 C {devices/lab_pin.sym} 660 2050 0 1 {name=l151 lab=vss}
@@ -256,12 +150,12 @@ C {devices/lab_pin.sym} 1140 1990 0 1 {name=l157 lab=top_n_gate}
 C {devices/lab_pin.sym} 1100 2020 0 0 {name=l158 lab=pse_inv}
 C {devices/lab_pin.sym} 1140 2050 0 1 {name=l159 lab=vss}
 C {devices/lab_pin.sym} 1140 2020 0 1 {name=l160 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1360 2020 0 0 {name=M21 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1360 2020 0 0 {name=M21 W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1380 1990 0 1 {name=l161 lab=vdd}
 C {devices/lab_pin.sym} 1340 2020 0 0 {name=l162 lab=pseb}
 C {devices/lab_pin.sym} 1380 2050 0 1 {name=l163 lab=pseb_inv}
 C {devices/lab_pin.sym} 1380 2020 0 1 {name=l164 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 2020 0 0 {name=M22 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 2020 0 0 {name=M22 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1990 0 1 {name=l165 lab=pseb_inv}
 C {devices/lab_pin.sym} 1580 2020 0 0 {name=l166 lab=pseb}
 C {devices/lab_pin.sym} 1620 2050 0 1 {name=l167 lab=vss}
