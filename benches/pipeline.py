@@ -62,9 +62,9 @@ def cmfb_start(instances):
     return "\n".join(f".ic v({name}.xota.cmfb)={CMFB_START}" for name in instances)
 
 
-def sampling_breakpoints(periods, step_ns=None):
+def sampling_breakpoints(periods):
     """A dummy PWL source whose corners force small steps around every clock edge."""
-    step = step_ns or SAMPLING_STEP_NS
+    step = SAMPLING_STEP_NS
     if not step > 0:
         raise ngspice.SimulationError("the sampling step must be positive")
     start, stop = SAMPLING_WINDOW_NS
@@ -303,11 +303,10 @@ def main(in_place):
         controls, reads = None, None
         warmup, title = WARMUP, "arapipecal whole pipeline, coherent record"
     core = ngspice.start("pipeline", core_deck(env, title, warmup + SAMPLES + LATENCY, controls, warmup), work)
+    figures = ngspice.finish(core)
     if in_place:
-        figures = ngspice.finish(core)
         stages = in_place_stages(work / "outputs.txt", reads)
     else:
-        figures = ngspice.finish(core)
         stages, _ = stage_figures(stage_runs(env, work))
     if "power_mw" not in figures:
         raise ngspice.SimulationError("the pipeline run printed no power")

@@ -291,6 +291,28 @@ Stage and converter
        stored the wrong common mode and the OTA saturated.
      - The reset is a low-threshold transmission gate in every OTA size. The unit stage's residue
        then lies within 0.3 mV of G x - s D at ss_cold.
+   * - The pipeline's SNDR at ff_hot was 54.3 dB, 4.7 dB below an ideal quantiser with the same
+       weights, although the forced-bit residues agreed with a 0.1 ns step.
+     - With a 1 ns largest step, the instant at which a top plate opened on a moving input fell
+       anywhere in a step. DC forced-bit runs cannot show that.
+     - A dummy PWL source puts a corner every 0.1 ns from 0.5 to 5 ns after each clock edge.
+       57.9 dB at ff_hot, with every bit unchanged at 0.05 ns and no cost in run time.
+   * - Stage 1's output common mode was 152 mV off at the first sample of the pipeline record at
+       ff_hot, and 4 mV off only from the ninth.
+     - The CMFB removed half of an error a period, from a start value up to 70 mV off its steady
+       state (see the OTA notes).
+     - Faster CMFB and a start value of 0.65 V. The pipeline bench prints the worst output common
+       mode at every read of the record.
+   * - With the three stage kinds' forced-bit runs in one deck, ngspice stopped with "Pclm is not
+       positive" on the unit OTA's NMOS cascode at ff_hot, although the three separate decks had
+       run.
+     - That device (W = 7 um, L = 0.5 um, nf = 5) sat at the corner of two model bins, and which
+       bin ngspice took changed with the deck.
+     - OTA sizes moved off the bin edges.
+   * - CI peaked at 23.1 GB.
+     - Every bench ran at once, and the pipeline and removal benches each ran their forced-bit
+       decks beside their whole-core runs.
+     - The forced-bit decks run after the core runs, and ``signoff run`` takes five jobs.
 
 Front end
 ---------

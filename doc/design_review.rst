@@ -54,17 +54,20 @@ marked *planned* belongs to a part that is not built yet and stands in ``signoff
      - Stage 1's strobe matched to the MDAC's sampling instant within 0.3 ns. The comparators now
        strobe when ps falls, about 0.7 ns after the top plates open, to keep their kickback out of
        the sampled charge (see the design notes).
-     - not covered yet: listed in ``signoff/pending``.
+     - Row ``strobe_alignment`` (bench ``frontend``, moving input): missed, 0.95 to 1.41 ns. The
+       attempts and the figure against the overload budget are in ``signoff/pending``.
    * - R8
      - A measured stage drives the ring bus and spare A, 1.4 times its next-stage load.
      - moderate
-     - The settle bench runs every stage kind with the ring bus as load.
+     - The settle bench runs every stage kind with the ring bus as load. The bus stays one net,
+       since every stage settles to 0.05 % or better with it as load at every corner, so it is not
+       cut into segments.
      - ``settle`` bench, ring-bus cases.
    * - R9
      - Stage 2 as front end samples on its own early phase.
      - moderate
      - Both input top-plate switches share one input-sampling edge.
-     - planned: the model carries stage 2's front-end distortion and skew.
+     - ``frontend`` bench rows (see R22); planned: the model carries what remains.
    * - R10
      - A standard PMOS passing vrefp at ss_cold has 0.1 to 0.2 V of overdrive.
      - moderate
@@ -160,8 +163,13 @@ reading (R31 to R35).
        -43.7 dBc at 4.84 MHz at ss_cold, and stage 2 samples 0.6 ns (tt) to 1.6 ns (ss_cold)
        after stage 1.
      - serious
-     - FRONTEND_FIX
-     - FRONTEND_TEST
+     - Stage 2's input-sampling network is a half-size copy of stage 1's: a bootstrapped bypass
+       switch of twice stage 1's on-resistance (``bootstrap_bypass``) onto the bottom plates, and
+       top-plate buffers of half stage 1's drive on the same edge. ``inmux`` now feeds only the
+       comparator, so it still sees the same input as the MDAC (R3).
+     - Bench ``frontend`` (4.84 MHz, 64 samples): rows ``frontend_skew`` (0.035 ns worst),
+       ``frontend_hd3_s1`` and ``frontend_hd3_s2`` (-75.3 dBc worst), and
+       ``bootstrap_bypass_on_resistance``.
    * - R23
      - At ff and ss, 1.71 V, 85 C, gain at 0.4 V a side fell to 41 dB, and stage 1's residue lay
        2.7 mV below G x - D.
@@ -173,7 +181,8 @@ reading (R31 to R35).
    * - R24
      - Bootstrap stress 1.954 V at ss, 1.89 V, -40 C.
      - serious
-     - BOOTSTRAP_FIX
+     - A 3 by 3 um MIM on the control node, which phi coupling had lifted 67 mV above vdd, and
+       a wider bottom-plate discharge device: 1.924 V.
      - Row ``bootstrap_stress_cold_high_supply``.
    * - R25
      - Early-phase lead 0.4965 ns at ff, 1.89 V, -40 C.
@@ -214,7 +223,8 @@ reading (R31 to R35).
    * - R31
      - The bypass alone cannot bring stage 2 within 0.1 ns of stage 1.
      - serious
-     - See R22.
+     - See R22. Stage 1's first top-plate buffers were doubled so that stage 2's are an exact
+       half-size copy; with equal buffers stage 2 sampled 0.096 ns early at ss_cold.
      - See R22.
    * - R32
      - A cascode bias alone cannot make headroom at 1.71 V.

@@ -86,13 +86,18 @@ def encode(bits, weight, offset_term=0.0):
     return bits @ weight - offset_term
 
 
-def fit_sine(samples, signal_bin):
-    """Least-squares sine of a coherent record at its known bin, with its mean."""
+def _record(samples, signal_bin):
     samples = _finite("samples", samples)
     if samples.ndim != 1 or samples.size < 8:
         raise MeasureError("a record needs at least 8 samples")
     if not 0 < signal_bin < samples.size / 2:
         raise MeasureError("signal bin outside the first Nyquist zone")
+    return samples
+
+
+def fit_sine(samples, signal_bin):
+    """Least-squares sine of a coherent record at its known bin, with its mean."""
+    samples = _record(samples, signal_bin)
     angle = 2 * np.pi * signal_bin * np.arange(samples.size) / samples.size
     basis = np.column_stack([np.ones(samples.size), np.cos(angle), np.sin(angle)])
     coefficients, *_ = np.linalg.lstsq(basis, samples, rcond=None)
@@ -157,12 +162,7 @@ def sfdr_db(samples, signal_bin):
 
 
 def _tone(samples, signal_bin):
-    samples = _finite("samples", samples)
-    if samples.ndim != 1 or samples.size < 8:
-        raise MeasureError("a record needs at least 8 samples")
-    if not 0 < signal_bin < samples.size / 2:
-        raise MeasureError("signal bin outside the first Nyquist zone")
-    return np.fft.rfft(samples)
+    return np.fft.rfft(_record(samples, signal_bin))
 
 
 def tone_amplitude(samples, signal_bin):

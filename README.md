@@ -60,7 +60,7 @@ ff_hot, settling 0.0105 % at ss_cold).
 |---|---|---|
 | vinp, vinn | in | differential input, 0.9 V common mode, +-0.3 V a side at full scale |
 | clk | in | 10 MHz clock, 50 % duty |
-| rst | in | high clears every stage's phase swap |
+| rst | in | high clears every stage's phase swap and holds every stage in its sampling phase, with each OTA output reset to vcm |
 | vcm, vrefp, vrefn | in | 0.9 V, 1.2 V and 0.6 V from the board (Vref = 0.6 V differential) |
 | b1 to b10 | out | stage bits, high for s = +1; stage k resolves a sample (k - 1) half periods after stage 1 |
 | ba, bb | out | bits of spares A and B |
@@ -79,32 +79,48 @@ In normal conversion every control input is low.
 
 | cell | form | contents |
 |---|---|---|
-| ota_s1, ota_s2, ota_unit | xschem | NMOS-input folded cascode, switched-capacitor CMFB, output reset to vcm while sampling, own bias from a 10 uA reference |
-| mdac_s1, mdac_s2, mdac_unit | xschem | Cs = 9 and Cf = 10 MIM units a side, top- and bottom-plate switches, DAC, zero and reference switches, bit and mode decode |
-| comparator | xschem | StrongARM with output inverters and a NOR latch |
+| ota_s1, ota_s2, ota_unit | xschem (ota_s1 drawn) | NMOS-input folded cascode, switched-capacitor CMFB, output reset to vcm while sampling, own bias from a 10 uA reference with diode cascode biases |
+| mdac_s1, mdac_s2, mdac_unit | xschem | Cs = 9 and Cf = 10 MIM units a side, top- and bottom-plate switches, DAC, zero and reference switches, bit and mode decode; mdac_s2 also drives its bypass switches |
+| cap_array_s1 | xschem, drawn | stage 1's 38 MIM units, common centroid inside a ring of dummies |
+| comparator | xschem, drawn | StrongARM with output buffers that switch only on a resolved decision, and a NOR latch |
 | bootstrap_switch | xschem | stage 1 sampling switch, one boosted gate for the Cs and Cf switches |
+| bootstrap_bypass | xschem | half-size copy of bootstrap_switch, through which stage 2 samples the input while stage 1 is out |
 | clock_gen | xschem | non-overlapping p1 and p2 with early phases |
-| phase_sel | xschem | per-stage phase swap latched at the end of the stage's own amplify phase |
+| phase_sel | xschem | per-stage phase swap latched at the end of the stage's own amplify phase, and the reset hold |
 | bias | xschem | constant-gm reference with start-up and twelve 10 uA outputs |
-| inmux, tgate2 | xschem | stage input multiplexer (normal or bypass) and ring-bus tap |
+| inmux, tgate2 | xschem | stage input multiplexer (normal or bypass; in stage 2 the comparator's only) and ring-bus tap |
 | stage_s1, stage_s2, stage_unit | SPICE | one stage of each kind |
 | adc_core | SPICE | ten stages, two spares as the ring, ring bus, clock generator and bias |
 
 ## Sign-off
 
 The project is judged by `signoff`, a tool that this project needs and does not contain. It must be on
-the PATH, with the SKY130 kit under `$PDK_ROOT`, ngspice and xschem. Only a run of
-`signoff run signoff/arapipecal.toml` whose last line is `SIGNOFF PASS` is signed off. A run that ends
-`SIGNOFF OPEN` has every failing item listed in `signoff/pending`, which names each row not yet met
-with its figure, and each part of the specification not yet built.
+the PATH, with the SKY130 kit under `$PDK_ROOT`, ngspice, xschem, Magic and Netgen. Only a run of
+`signoff run` whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has every
+failing item listed in `signoff/pending`, which names each row not yet met with its figure, and each
+part of the specification not yet built.
+
+| configuration | kind | what it judges |
+|---|---|---|
+| `signoff/arapipecal.toml` | models | every row of the specification and the project's own rows, with the drawn cells extracted in place |
+| `signoff/comparator.toml` | analog | the drawn comparator: DRC, LVS, its systematic offset, and a planted layout fault |
+| `signoff/ota_s1.toml` | analog | the drawn stage 1 OTA: DRC, LVS and its systematic offset |
+| `signoff/cap_array_s1.toml` | analog | the drawn capacitor array: DRC, LVS, its Cs/Cf ratio and the match between its sides |
+
+`benches/crossings.toml` and `benches/mismatch.toml` serve the longer runs outside CI.
 
 ## Use
 
 | command | what it does |
 |---|---|
 | `make tt` | netlists the schematics and runs the pipeline bench at the typical corner |
-| `make check` | netlists, runs the unit tests and `signoff run` on every configuration in `signoff/` |
+| `make check` | netlists the schematics, draws the layout, runs the unit tests and `signoff run` on every configuration in `signoff/` |
 | `make test` | the unit tests of the measurement code alone |
+| `make layout` | draws stage 1's comparator, capacitor array and OTA with `layout/stage1.tcl` into `build/layout/` |
+| `make layout-png` | renders the drawn cells into `doc/*_layout.png` |
+| `make crossings` | runs the short benches at the supply, temperature, process and R/C crossings and writes `doc/crossings*.md` |
+| `make mismatch` | runs the whole pipeline with device mismatch at three fixed seeds at tt, each stage measured in place |
+| `make step-study` | runs the pipeline bench at ff_hot with the step at the sampling instants at 0.1 and 0.05 ns |
 
 ## Layout of the project
 
@@ -112,8 +128,9 @@ with its figure, and each part of the specification not yet built.
 |---|---|
 | `xschem/` | leaf cells as xschem schematics |
 | `spice/` | stages and the converter core as SPICE subcircuits |
+| `layout/` | the Magic script that draws stage 1's cells, and the renderer of their pictures |
 | `benches/` | ngspice decks and the command benches |
 | `model/arapipecal/` | measurement code: stage parameters, weights, bit alignment, SNDR |
-| `signoff/` | the sign-off configuration, its locked limits and the pending list |
-| `tests/` | unit tests of the measurement code |
-| `doc/` | review findings and design notes |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `tests/` | unit tests of the measurement code, and planted faults in `tests/faults/` |
+| `doc/` | review findings, design notes, the step study, the crossing tables and the layout pictures |
