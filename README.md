@@ -16,43 +16,93 @@ other nine keep converting. That is the background calibration.
 
 ## Results
 
-Every figure is from the schematic (transistors, kit models, junction areas, estimated wire loads)
-unless marked otherwise. No block is drawn yet, so no figure is extracted. The runs are named in the
-last column.
+Stage 1's OTA, capacitor array and comparator are drawn (`layout/stage1.tcl`) and every bench of
+`signoff/arapipecal.toml` simulates their extracted netlists (capacitance only) in place of the
+schematics, in all twelve stages for the comparator. Every other cell is simulated from its
+schematic with junction areas and estimated wire loads. The devices are silent in transient, so no
+figure includes noise. Figures without mismatch unless a sample count is given.
 
-| row | limit | tt | ss_cold | ff_hot | status |
+Every figure below was printed by one run of `.ci/run` on a clean clone of commit 0fce0c3 (an empty HOME).
+The last column is signoff's label of the netlists: in `signoff/arapipecal.toml` the drawn comparator, array and
+stage 1 OTA are extracted even where it says schematic, and in the three analog configurations the cell is its layout.
+Where a row holds at a supply or temperature crossing, the point is given beside the figure.
+
+| row | limit | tt | ss_cold | ff_hot | netlists |
 |---|---|---|---|---|---|
-| SNDR, 32-sample coherent record, 13/32 fs, -1 dBFS (pipeline.sndr_db) | >= 40 dB | 57.36 | 56.34 | 54.33 | met on the schematic; stage 1 not yet extracted |
-| SFDR of the same record (pipeline.sfdr_db) | printed | 62.44 | 60.81 | 60.11 | |
-| power, all twelve stages, clocks and bias (pipeline.power_mw) | <= 14 mW at tt | 3.75 | 2.39 | 5.86 | met |
-| residue settling 40 ns into amplify, next-stage and ring-bus loads (settle.error_pct) | <= 0.1 % | 0.0078 | 0.0105 | 0.0069 | met |
-| OTA loop phase margin, worst of four configurations (ota.phase_margin_deg) | >= 60 deg | 67.9 | 67.9 | 67.6 | met |
-| OTA CMFB loop phase margin (ota.cm_phase_margin_deg) | >= 45 deg | 82.1 | 80.0 | 84.1 | met |
-| comparator offset sigma, 30 fixed-seed samples (comparator.offset_mv) | <= 6 mV | 2.49 | | | met |
-| bias start after the supply ramp, 1 us and 100 us ramps (bias.start_us) | <= 10 us | 0.275 | 0.320 | 0.175 | met |
-| bias current against a conducting start (bias.current_error_pct) | <= 2 % | 0.0026 | 0.0024 | 0.0032 | met |
-| stage 3 out and back, codes against ten stages (removal.code_error_lsb) | <= 2 LSB at tt | 0.76 | | | met |
-| samples lost or doubled on that path change (removal.misplaced_samples) | 0 at tt | 0 | | | met |
-| clock non-overlap (clock.nonoverlap_ns) | 1 to 2.5 ns | 1.63 | 2.10 | 1.35 | met |
-| early-phase lead (clock.early_lead_ns) | 0.5 to 1 ns | 0.68 | 0.79 | 0.60 | met |
-| phase swap sequence errors (clock.swap_errors) | 0 | 0 | 0 | 0 | met |
-| bootstrap on-resistance (bootstrap.ron_max_ohm) | <= 150 ohm | 107 | 104 | 114 | met |
-| bootstrap largest device voltage (bootstrap.stress_max_v) | <= 1.95 V | 1.85 | 1.87 | 1.93 | met |
-| model rows, calibrated SNDR and SFDR, logic rows | see the specification | | | | not built, in `signoff/pending` |
+| sndr_typical | >= 40 dB | 60 |  |  | schematic |
+| sndr | >= 40 dB | 60 | 58.47 | 58.74 | schematic |
+| power | <= 14 mW | 3.742 |  |  | schematic |
+| settling | <= 0.1 % | 0.01672 | 0.04939 | 0.01118 | schematic |
+| phase_margin | >= 60 deg | 65.43 | 64.89 | 65.96 | schematic |
+| cm_phase_margin | >= 45 deg | 76.28 | 74.29 | 78.12 | schematic |
+| comparator_offset, 30 samples, sigma | <= 6 mV | 2.392 (sigma of 30 samples) |  |  | configured |
+| bias_startup | <= 10 us | 0.275 | 0.3203 | 0.175 | schematic |
+| bias_current | <= 2 % | 0.002642 | 0.002402 | 0.003225 | schematic |
+| removal_code_error | <= 2 LSB | 0.38 |  |  | schematic |
+| removal_misplaced | <= 0 | 0 |  |  | schematic |
+| clock_nonoverlap_low | >= 1 ns | 1.673 | 2.151 | 1.392 | schematic |
+| clock_nonoverlap_high | <= 2.5 ns | 1.678 | 2.154 | 1.394 | schematic |
+| clock_early_lead_low | >= 0.5 ns | 0.7172 | 0.8383 | 0.6389 | schematic |
+| clock_early_lead_high | <= 1 ns | 0.7185 | 0.8384 | 0.6391 | schematic |
+| phase_swap | <= 0 | 0 | 0 | 0 | schematic |
+| bootstrap_on_resistance | <= 150 ohm | 106.4 | 104.1 | 114 | schematic |
+| bootstrap_stress | <= 1.95 V | 1.827 | 1.87 | 1.921 | schematic |
+| comparator_hold | <= 0.2 V | 0.0144 | 0.0138 | 0.01374 | configured |
+| comparator_offset_ss_cold, 30 samples, sigma | <= 6 mV |  | 2.342 (sigma of 30 samples) |  | configured |
+| comparator_offset_ff_hot, 30 samples, sigma | <= 6 mV |  |  | 2.429 (sigma of 30 samples) | configured |
+| ota_gain_swing | >= 60 dB | 65.81 | 64.22 | 64.99 | schematic |
+| ota_gain_swing_hot_low_supply | >= 60 dB |  | 64.21 (temp=85 vdd=1.71) | 61.99 (temp=85 vdd=1.71) | schematic |
+| ota_offset_s1, 30 samples, sigma | <= 3 mV | 1.485 (sigma of 30 samples) |  |  | schematic |
+| ota_offset_s2, 30 samples, sigma | <= 3 mV | 1.519 (sigma of 30 samples) |  |  | schematic |
+| ota_offset_unit, 30 samples, sigma | <= 3 mV | 1.881 (sigma of 30 samples) |  |  | schematic |
+| code_error | <= 0.5 LSB | 0.309 | 0.443 | 0.365 | schematic |
+| pipeline_common_mode | <= 10 mV | 1.926 | 3.529 | 6.271 | schematic |
+| clock_early_lead_cold_high_supply | >= 0.5 ns |  |  | 0.5273 (temp=-40 vdd=1.89) | schematic |
+| clock_early_lead_hot_low_supply | <= 1 ns |  | 0.9466 (temp=85 vdd=1.71) |  | schematic |
+| phase_reset_state | <= 0 | 0 | 0 | 0 | schematic |
+| bootstrap_stress_cold_high_supply | <= 1.95 V |  | 1.924 (temp=-40 vdd=1.89) | 1.918 (temp=-40 vdd=1.89) | schematic |
+| bootstrap_bypass_on_resistance | <= 300 ohm | 216.1 | 213.6 | 251.1 | schematic |
+| frontend_skew | <= 0.1 ns | 0.0228 | 0.0249 | 0.0176 | schematic |
+| frontend_hd3_s1 | <= -65 dBc | -81.8 | -81.89 | -79.88 | schematic |
+| frontend_hd3_s2 | <= -65 dBc | -78.22 | -79.57 | -75.26 | schematic |
+| strobe_alignment | <= 0.3 ns | 1.126 | 1.627 | 0.9506 | schematic |
+| settle_common_mode | <= 10 mV | 1.8 | 1.372 | 5.407 | schematic |
+| settle_static_error | <= 1 mV | 0.03359 | 0.5247 | 0.2911 | schematic |
+| comparator_systematic_offset | >= -1 and <= 1 mV | -0.003281 | -0.00206 | 0.006638 | layout |
+| ota_s1_systematic_offset | >= -1 and <= 1 mV | 1.12e-09 | 1.151e-08 | -1.345e-08 | layout |
+| cap_array_ratio_error | <= 0.1 % | 0.01795 | 0.01562 | 0.02076 | layout |
+| cap_array_side_mismatch | <= 0.05 % | 0.0005034 | 0.0004382 | 0.0005823 | layout |
 
-Forced-bit stage runs at tt give G = 1.8977, 1.8980 and 1.8979 and D = 539.35, 539.37 and 539.36 mV
-for stage 1, stage 2 and the unit stage, with output offsets below 0.1 mV (no mismatch). The
-pipeline bench took 26.9 minutes at tt, 27.7 at ss_cold and 25.9 at ff_hot, and the removal bench
-17.2 minutes at tt. The removal bench takes stage 3 out after sample 6, hands that sample's residue
-to the ring, converts samples 7 to 11 on nine stages and returns stage 3. The handed-over sample lies
-0.76 LSB from the ten-stage code, the nine-stage samples within 0.38 LSB.
+The same run gave SFDR 64.42, 63.45 and 62.04 dB at tt, ss_cold and ff_hot, and the pipeline bench took 32.2,
+33.3 and 31.6 minutes there. `strobe_alignment` is missed and listed in `signoff/pending`. The model and
+calibration logic rows are not built and are listed there too.
 
-Every figure above was printed by `signoff sim signoff/arapipecal.toml BENCH --corner CORNER` on the
-sources of commit fca5519 (the comparator with its 30 mismatch samples, the other rows without
-mismatch). The devices are silent in transient, so no figure includes noise. One run of `.ci/run`
-on a clean clone of commit d5754fc, with an empty HOME, ended `SIGNOFF OPEN` after 25 minutes of
-benches, and its worst figure of each row equals the worst of the table (for example SNDR 54.33 dB at
-ff_hot, settling 0.0105 % at ss_cold).
+The pipeline bench takes its weights from forced-bit runs of each stage kind at the same corner and
+puts a breakpoint every 0.1 ns from 0.5 to 5 ns after every clock edge. Halving that step at ff_hot
+left every bit of the record unchanged (`doc/step_study.rst`); with the former 1 ns step the same
+corner read 54.3 dB. The largest code error is measured against the input sample fitted to the
+record, so that a dead comparator in stage 8, 9 or 10 fails it.
+
+`make mismatch` ran the whole pipeline with device mismatch at tt, seeds 1 to 3, each stage measured
+in place through its own zero, reference and forced-bit inputs in the same transient (commit
+0318470, about 36 minutes a seed). SNDR was 57.59, 57.89 and 58.14 dB, the largest code error 0.397,
+0.391 and 0.342 LSB, SFDR 64.7, 63.4 and 64.6 dB. No sample stopped in the model parameter check.
+The stages' output offsets spread from -11.3 to +10.0 mV, and seed 2's output common mode at the
+reads reached 10.8 mV, above the 10 mV that the `pipeline_common_mode` row holds without mismatch.
+
+`make crossings` ran the short benches outside CI at ss and ff with both supply and temperature
+ends, at sf and fs with the same four points, and at ss and ff with resistors and capacitors
+opposite to the transistors (`doc/crossings-blocks.md`, `doc/crossings-stage.md`). Every row held
+there except the settle bench's output common mode, which reaches 14.55 mV at fs, 1.71 V, 85 C and
+12.01 mV at sf, 1.89 V, -40 C against 10 mV, and is listed in `signoff/pending`. The settle and
+bootstrap benches have not been run at the opposite R/C corners. The narrowest margins were the
+early lead (0.527 ns at ff, 1.89 V, -40 C against 0.5 ns), the phase margin (60.9 deg at fs, 1.89 V,
+-40 C) and the bypass switch's on-resistance (285 ohm at ss, 1.71 V, 85 C against 300 ohm).
+
+CI (`.ci/run`, the command above) ran for 47 min 41 s on 8 cores with `signoff run -j 5`, above its 45-minute
+aim, and its peak memory was 17.1 GB in use (16.6 GB above the level before the run), within 18 GB. It ended
+`SIGNOFF OPEN` for `signoff/arapipecal.toml`, with every failing item in `signoff/pending`, and `SIGNOFF PASS`
+for the comparator, the stage 1 OTA and the capacitor array.
 
 ## Ports of adc_core
 
