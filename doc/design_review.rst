@@ -54,7 +54,7 @@ marked *planned* belongs to a part that is not built yet and stands in ``signoff
      - Stage 1's strobe matched to the MDAC's sampling instant within 0.3 ns. The comparators now
        strobe when ps falls, about 0.7 ns after the top plates open, to keep their kickback out of
        the sampled charge (see the design notes).
-     - Row ``strobe_alignment`` (bench ``frontend``, moving input): missed, 0.95 to 1.41 ns. The
+     - Row ``strobe_alignment`` (bench ``frontend``, moving input): missed, 0.95 to 1.63 ns. The
        attempts and the figure against the overload budget are in ``signoff/pending``.
    * - R8
      - A measured stage drives the ring bus and spare A, 1.4 times its next-stage load.
