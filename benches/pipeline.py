@@ -278,6 +278,11 @@ def in_place_stages(path, reads):
     return stages
 
 
+def first_strobe_time(warmup):
+    """Stage 1's strobe of the first sample of the record."""
+    return CLOCK_DELAY + warmup * PERIOD + PERIOD / 2
+
+
 def residue_common_mode(path, first_strobe, samples=SAMPLES):
     """Worst output common-mode error of stages 1 to 10 as the next stage takes their residues.
 
@@ -314,7 +319,7 @@ def main(in_place):
     weight, offset_term = measure.weights(stages, VREF)
     times, traces = ngspice.read_wrdata(work / "bits.txt", 12)
     traces = traces[:10]
-    first_strobe = CLOCK_DELAY + warmup * PERIOD + PERIOD / 2
+    first_strobe = first_strobe_time(warmup)
     bits = measure.align_bits(times, traces, first_strobe, PERIOD, SAMPLES, env["vdd"] / 2)
     estimate = measure.encode(bits, weight, offset_term)
     np.savetxt(work / "codes.txt", np.column_stack([bits, estimate]), fmt="%.6g")

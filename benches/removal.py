@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from arapipecal import measure, ngspice  # noqa: E402
 from pipeline import (CLOCK_DELAY, LATENCY, PERIOD, VREF, WARMUP, core_deck,  # noqa: E402
-                      residue_common_mode, stage_figures, stage_runs)
+                      first_strobe_time, residue_common_mode, stage_figures, stage_runs)
 
 REMOVED = 3
 HANDED_OVER = WARMUP + 4
@@ -97,8 +97,8 @@ def main():
     print(f"handed_over_error_lsb = {error[HANDED_OVER - WARMUP]:.3f}")
     print(f"nine_stage_error_lsb = {error[HANDED_OVER - WARMUP + 1:RETURNED_AFTER - WARMUP + 1].max():.3f}")
     print(f"misplaced_samples = {misplaced}")
-    first_strobe = CLOCK_DELAY + WARMUP * PERIOD + PERIOD / 2
-    common_mode = residue_common_mode(work / "reference/outputs.txt", first_strobe, LAST_SAMPLE - WARMUP + 1)
+    common_mode = residue_common_mode(work / "reference/outputs.txt", first_strobe_time(WARMUP),
+                                      LAST_SAMPLE - WARMUP + 1)
     print(f"common_mode_error_mv = {common_mode * 1e3:.3f}")
     print(f"run_minutes = {(time.time() - began) / 60:.2f}")
 
