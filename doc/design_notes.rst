@@ -71,6 +71,21 @@ OTA
      - The remaining decay of the start error plus the refresh switches' charge injection, both of
        which shrink as the refresh capacitor grows. The two were not separated.
      - Stage 1's refresh capacitors raised to 150 fF, giving 4.0 mV.
+   * - The settle bench's output common mode was 12.0 to 14.6 mV off at the sf and fs crossings
+       (unit OTA and ota_s2), against 10 mV.
+     - The CMFB reference diode took a mirrored copy of the bias current, while the sinks carry the
+       fold source's current less half the tail's. ngspice picks the model bin by the total width,
+       so the tail of ten 1.2 um fingers in one device drew 5 to 8 % more than ten times its
+       one-finger reference, and the fold source at 0.2 V drain-source drew 6 % less than its
+       diode's mirror. At fs and 85 C the sinks then needed 7.7 mV less gate voltage than the
+       reference gave, and the switched CMFB passes that difference to the output.
+     - The tail, sinks and NMOS cascodes of ota_s2 and ota_unit are ``mult`` copies of one-finger
+       devices, like their references. The CMFB reference is a replica half circuit at one fifth of
+       a unit half (one tenth of ota_s2's): fold source, an input device at vcm on one tail finger,
+       both cascodes and the sink diode, so that the sink sees the fold's drain-source voltages. The
+       sink gate now lies within 0.7 mV of the reference at every crossing run. A residue of up to
+       7 mV remains that follows temperature (positive cold, negative hot) and not the reference;
+       its cause was not found. ota_s1 (drawn, at most 3.8 mV) was left as it is.
    * - A mismatch sample stopped with "Pclm is not positive" on the NMOS cascodes (W = 7 um,
        L = 0.5 um).
      - ngspice selects the kit's model bin by the total width, and 7 um with 0.5 um sits at the corner
@@ -313,6 +328,13 @@ Stage and converter
      - Every bench ran at once, and the pipeline and removal benches each ran their forced-bit
        decks beside their whole-core runs.
      - The forced-bit decks run after the core runs, and ``signoff run`` takes five jobs.
+   * - CI took 47 min 41 s, against 45.
+     - ``signoff run`` starts the runs in the order of the rows that need them, so the frontend
+       bench's three 13-minute runs started only when the pipeline runs ended, and the comparator
+       bench ran its whole deck (offset, hysteresis, delay and hold) for each of 90 mismatch
+       samples.
+     - The removal and frontend rows come first among the project's rows, and the ss_cold and
+       ff_hot offset rows read a deck that finds the offset alone.
 
 Front end
 ---------
@@ -324,6 +346,17 @@ Front end
    * - Failure
      - Cause
      - Fix
+   * - Stage 1's comparator decided 0.95 to 1.63 ns after its MDAC's sampling instant with the
+       drawn cells extracted, against 0.3 ns (R7). Strobing it on the early edge instead aligned it
+       (0.13 to 0.51 ns) but its kickback reached the sampled charge: HD3 fell from -81.9 to
+       -75.3 dBc.
+     - The comparator read the live input at its strobe, which comes when ps falls so that its
+       kickback stays out of the top plates.
+     - A transmission gate and a 100 fF MIM capacitor a side hold a copy of the input for the
+       comparator, opened on the same early edge as the top plates, and the comparator still
+       strobes when ps falls. Stage 2 holds its comparator input the same way, for its bypass.
+       ``signoff sim`` of the frontend bench at tt, ss_cold and ff_hot gave 0.039, 0.171 and
+       0.029 ns, with stage 1's HD3 at -82.0, -80.3 and -82.7 dBc.
    * - While stage 1 was out, stage 2 sampled the converter input through 2.03 kohm at 0.9 V at
        ss_cold (HD3 -43.7 dBc at 4.84 MHz) and 0.6 to 1.6 ns after stage 1.
      - The input passed inmux's plain transmission gate and then stage 2's own residue gate in

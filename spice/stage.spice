@@ -4,8 +4,9 @@
 * which would hide the array's layout
 .include ../build/xschem/mdac_s1.spice
 
-* The comparator strobes when ps falls, after the top plates are isolated, so that its
-* kickback cannot reach the sampled charge.
+* The comparator reads a copy of the input that a transmission gate holds on small caps, opened
+* on the top plates' early edge, so that it decides on the MDAC's sample; it strobes when ps
+* falls, after the top plates are isolated, so that its kickback cannot reach the sampled charge.
 
 .subckt stage_s1 vinp vinn voutp voutn bit qs qse qa qae rm swin rst swap
 + zero ref frc fval ib vcm vrefp vrefn vdd vss
@@ -15,7 +16,11 @@ xbootn vinn bsn bfn sin sinb vdd vss bootstrap_switch
 xmdac bsp bfp bsn bfn voutp voutn xp xn ps psb pse pseb pa pab bit frc fval zero ref
 + vcm vrefp vrefn vdd vss sin sinb mdac_s1
 xota xn xp voutp voutn vcm ps pa ib vdd vss ota_s1
-xcomp vinp vinn psb bit bitb vdd vss comparator
+xhold vinp vinn hp hn pse vdd vss tgate2
+* hold caps, large against the comparator's kickback, tau near the MDAC's input network
+xchp hp vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+xchn hn vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+xcomp hp hn psb bit bitb vdd vss comparator
 
 * wire load estimates between the cells; the drawn OTA, array and comparator carry their own
 * extracted wiring, and mdac_s1 holds the estimate for the route from the array to the OTA
@@ -27,7 +32,7 @@ cw_pa pa vss 20f
 .ends
 
 * Stage 2 samples the converter input in bypass through its own bootstrapped switches, a
-* half-size copy of stage 1's, while inmux selects only its comparator input.
+* half-size copy of stage 1's, while inmux selects only its comparator input, held as in stage 1.
 
 .subckt stage_s2 vinp vinn vbypp vbypn voutp voutn bit qs qse qa qae rm swin rst swap
 + byp zero ref frc fval ib vcm vrefp vrefn vdd vss
@@ -38,7 +43,10 @@ xbypn vbypn bsn bfn bin binb vdd vss bootstrap_bypass
 xmdac vinp vinn voutp voutn xp xn ps psb pse pseb pa pab bit frc fval zero ref
 + vcm vrefp vrefn vdd vss byp bsp bfp bsn bfn bin binb mdac_s2
 xota xn xp voutp voutn vcm ps pa ib vdd vss ota_s2
-xcomp selp seln psb bit bitb vdd vss comparator
+xhold selp seln hp hn pse vdd vss tgate2
+xchp hp vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+xchn hn vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+xcomp hp hn psb bit bitb vdd vss comparator
 
 * wire load estimates
 cw_outp voutp vss 20f

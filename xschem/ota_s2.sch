@@ -15,11 +15,11 @@ C {devices/lab_pin.sym} 420 -30 0 1 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l6 lab=ib}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l7 lab=vbn}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l8 lab=vdd}
-T {bias mirrors, 5 uA a branch, fold-source fingers} 340 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MPBR W=27 L=0.75 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {bias mirrors, fold-source fingers} 340 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MPBR W=54 L=0.75 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -30 0 1 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l10 lab=ib}
-C {devices/lab_pin.sym} 820 30 0 1 {name=l11 lab=vbref}
+C {devices/lab_pin.sym} 820 30 0 1 {name=l11 lab=reff}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l12 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MPBC W=27 L=0.75 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l13 lab=vdd}
@@ -33,11 +33,11 @@ C {devices/lab_pin.sym} 1620 30 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 1620 0 0 1 {name=l20 lab=vss}
 T {tail reference, one tail finger} 1540 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=MNBR W=6 L=1.2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2020 -30 0 1 {name=l21 lab=vbref}
+C {devices/lab_pin.sym} 2020 -30 0 1 {name=l21 lab=refs}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l22 lab=vbref}
 C {devices/lab_pin.sym} 2020 30 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 2020 0 0 1 {name=l24 lab=vss}
-T {cmfb reference, sink finger density} 1940 50 0 0 0.2 0.2 {}
+T {cmfb reference: replica half circuit, one tenth of a half, its sink diode through the cascode} 1940 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MNBP W=1.2 L=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l25 lab=vbpc}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l26 lab=vbn}
@@ -56,12 +56,12 @@ C {devices/lab_pin.sym} 780 300 0 0 {name=l34 lab=vbpc}
 C {devices/lab_pin.sym} 820 330 0 1 {name=l35 lab=vbpc}
 C {devices/lab_pin.sym} 820 300 0 1 {name=l36 lab=vdd}
 T {pmos cascode bias: narrow diode at 19 times the cascode current density, so the fold sources get 0.12 to 0.22 V, following vdsat and not vdd} 740 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=MNT W=12 L=0.6 nf=10 mult=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=MNT W=1.2 L=0.6 nf=1 mult=20 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 270 0 1 {name=l37 lab=tail}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l38 lab=vbn}
 C {devices/lab_pin.sym} 1220 330 0 1 {name=l39 lab=vss}
 C {devices/lab_pin.sym} 1220 300 0 1 {name=l40 lab=vss}
-T {tail, 100 uA, vdsat about 0.13 V} 1140 350 0 0 0.2 0.2 {}
+T {tail, 100 uA, vdsat about 0.13 V, unit fingers like its reference and the replica} 1140 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 300 0 0 {name=MNIP W=48 L=0.6 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 270 0 1 {name=l41 lab=foldn}
 C {devices/lab_pin.sym} 1580 300 0 0 {name=l42 lab=inp}
@@ -95,24 +95,24 @@ C {devices/lab_pin.sym} 1220 570 0 1 {name=l61 lab=foldp}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l62 lab=vbpc}
 C {devices/lab_pin.sym} 1220 630 0 1 {name=l63 lab=outp}
 C {devices/lab_pin.sym} 1220 600 0 1 {name=l64 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 600 0 0 {name=MNCN W=16 L=0.6 nf=5 mult=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 600 0 0 {name=MNCN W=3.2 L=0.6 nf=1 mult=10 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 570 0 1 {name=l65 lab=outn}
 C {devices/lab_pin.sym} 1580 600 0 0 {name=l66 lab=vbnc}
 C {devices/lab_pin.sym} 1620 630 0 1 {name=l67 lab=sinkn}
 C {devices/lab_pin.sym} 1620 600 0 1 {name=l68 lab=vss}
 T {nmos cascodes: vdsat 0.12 V at 85 C} 1540 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 600 0 0 {name=MNCP W=16 L=0.6 nf=5 mult=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 600 0 0 {name=MNCP W=3.2 L=0.6 nf=1 mult=10 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 570 0 1 {name=l69 lab=outp}
 C {devices/lab_pin.sym} 1980 600 0 0 {name=l70 lab=vbnc}
 C {devices/lab_pin.sym} 2020 630 0 1 {name=l71 lab=sinkp}
 C {devices/lab_pin.sym} 2020 600 0 1 {name=l72 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=MNSN W=30 L=1.2 nf=5 mult=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=MNSN W=6 L=1.2 nf=1 mult=10 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 870 0 1 {name=l73 lab=sinkn}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l74 lab=cmfb}
 C {devices/lab_pin.sym} 20 930 0 1 {name=l75 lab=vss}
 C {devices/lab_pin.sym} 20 900 0 1 {name=l76 lab=vss}
 T {sinks under cmfb, 50 uA, long for output resistance} -60 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 900 0 0 {name=MNSP W=30 L=1.2 nf=5 mult=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 900 0 0 {name=MNSP W=6 L=1.2 nf=1 mult=10 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 870 0 1 {name=l77 lab=sinkp}
 C {devices/lab_pin.sym} 380 900 0 0 {name=l78 lab=cmfb}
 C {devices/lab_pin.sym} 420 930 0 1 {name=l79 lab=vss}
@@ -195,3 +195,27 @@ C {devices/ipin.sym} -400 600 0 0 {name=p7 lab=pha}
 C {devices/iopin.sym} -400 700 0 0 {name=p8 lab=ib}
 C {devices/iopin.sym} -400 800 0 0 {name=p9 lab=vdd}
 C {devices/iopin.sym} -400 900 0 0 {name=p10 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -300 0 0 {name=MNRI W=4.8 L=0.6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 820 -330 0 1 {name=lr1 lab=reff}
+C {devices/lab_pin.sym} 780 -300 0 0 {name=lr2 lab=vcm}
+C {devices/lab_pin.sym} 820 -270 0 1 {name=lr3 lab=reft}
+C {devices/lab_pin.sym} 820 -300 0 1 {name=lr4 lab=vss}
+T {replica input, gate at vcm, same density as the pair} 740 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -300 0 0 {name=MNRT W=1.2 L=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -330 0 1 {name=lr5 lab=reft}
+C {devices/lab_pin.sym} 1180 -300 0 0 {name=lr6 lab=vbn}
+C {devices/lab_pin.sym} 1220 -270 0 1 {name=lr7 lab=vss}
+C {devices/lab_pin.sym} 1220 -300 0 1 {name=lr8 lab=vss}
+T {replica tail, one tail finger} 1140 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -300 0 0 {name=MPRC W=13.2 L=0.45 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -270 0 1 {name=lr9 lab=vbref}
+C {devices/lab_pin.sym} 1580 -300 0 0 {name=lr10 lab=vbpc}
+C {devices/lab_pin.sym} 1620 -330 0 1 {name=lr11 lab=reff}
+C {devices/lab_pin.sym} 1620 -300 0 1 {name=lr12 lab=vdd}
+T {replica pmos cascode, sets the source's vds as in the fold} 1540 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -300 0 0 {name=MNRC W=3.2 L=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -330 0 1 {name=lr13 lab=vbref}
+C {devices/lab_pin.sym} 1980 -300 0 0 {name=lr14 lab=vbnc}
+C {devices/lab_pin.sym} 2020 -270 0 1 {name=lr15 lab=refs}
+C {devices/lab_pin.sym} 2020 -300 0 1 {name=lr16 lab=vss}
+T {replica nmos cascode, one finger} 1940 -250 0 0 0.2 0.2 {}
