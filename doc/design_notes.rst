@@ -352,11 +352,19 @@ Front end
        -75.3 dBc.
      - The comparator read the live input at its strobe, which comes when ps falls so that its
        kickback stays out of the top plates.
-     - A transmission gate and a 100 fF MIM capacitor a side hold a copy of the input for the
-       comparator, opened on the same early edge as the top plates, and the comparator still
-       strobes when ps falls. Stage 2 holds its comparator input the same way, for its bypass.
-       ``signoff sim`` of the frontend bench at tt, ss_cold and ff_hot gave 0.039, 0.171 and
-       0.029 ns, with stage 1's HD3 at -82.0, -80.3 and -82.7 dBc.
+     - A new leaf cell, comparator_hold, holds a copy of the input for the comparator on 100 fF a
+       side through a transmission gate, and the comparator still strobes when ps falls. Stage 2
+       holds its comparator input the same way, for its bypass.
+   * - With the hold gate driven by pse itself, the settle bench's static error reached 1.21 mV in
+       stage 1 and 1.13 mV in stage 2 at ff_hot, 1.89 V, -40 C, against 1 mV.
+     - The gate opened ahead of the top-plate switch, which pse reaches through two buffer
+       inverters, and its channel charge moved the input while the top plates still sampled. With
+       the comparator moved back to the live input and the gate left in place, the error stayed
+       (1.09 and 1.34 mV).
+     - Four minimum inverters delay the hold gate past the top plates. In a deck of stages 1 and 2
+       alone at that point the static error fell to 0.08 and 0.09 mV; the frontend bench gave
+       strobe alignment of 0.099 ns (tt) and 0.014 ns (ss_cold), and stage 1's HD3 -82.0 and
+       -81.8 dBc (``signoff sim``).
    * - While stage 1 was out, stage 2 sampled the converter input through 2.03 kohm at 0.9 V at
        ss_cold (HD3 -43.7 dBc at 4.84 MHz) and 0.6 to 1.6 ns after stage 1.
      - The input passed inmux's plain transmission gate and then stage 2's own residue gate in

@@ -51,11 +51,11 @@ marked *planned* belongs to a part that is not built yet and stands in ``signoff
    * - R7
      - Stage 1's MDAC samples 0.4 ns after its comparator.
      - moderate
-     - Stage 1's strobe matched to the MDAC's sampling instant within 0.3 ns. The comparators now
-       strobe when ps falls, about 0.7 ns after the top plates open, to keep their kickback out of
-       the sampled charge (see the design notes).
-     - Row ``strobe_alignment`` (bench ``frontend``, moving input): missed, 0.95 to 1.63 ns. The
-       attempts and the figure against the overload budget are in ``signoff/pending``.
+     - Stage 1's comparator reads a copy of the input that comparator_hold takes on 100 fF a side
+       just after the top plates open, and still strobes when ps falls, so that its kickback stays
+       out of the sampled charge (see the design notes). Stage 2 holds its
+       comparator input alike for its bypass.
+     - Row ``strobe_alignment`` (bench ``frontend``, moving input), at most 0.3 ns.
    * - R8
      - A measured stage drives the ring bus and spare A, 1.4 times its next-stage load.
      - moderate
@@ -217,7 +217,7 @@ reading (R31 to R35).
    * - R30
      - CI peaked at 23.1 GB with nothing capping concurrency.
      - moderate
-     - The forced-bit runs of the three stage kinds share one deck, and ``signoff run`` takes four
+     - The forced-bit runs of the three stage kinds share one deck, and ``signoff run`` takes five
        jobs. ``.ci/run`` prints its wall time and peak memory.
      - The CI run recorded in the README.
    * - R31
@@ -241,8 +241,11 @@ reading (R31 to R35).
      - ``at`` reaches no process or resistor-capacitor crossing.
      - moderate
      - ``benches/crossings.toml`` adds sf, fs and opposite R and C corners, and ``make crossings``
-       runs the short benches there.
-     - ``doc/crossings-blocks.md`` and ``doc/crossings-stage.md``.
+       runs the short benches there. The one case that failed there, the settle bench's output
+       common mode at sf and fs (14.55 mV), was mended in ota_s2 and ota_unit and is kept in
+       ``signoff/crossings.toml``, a configuration with two crossing corners of its own.
+     - ``doc/crossings-blocks.md``, ``doc/crossings-stage.md`` and ``doc/crossings-frontend.md``;
+       row ``settle_common_mode_crossed`` in CI.
    * - R35
      - Whole-core removal runs at three corners would not fit CI's memory.
      - moderate

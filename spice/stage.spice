@@ -4,9 +4,9 @@
 * which would hide the array's layout
 .include ../build/xschem/mdac_s1.spice
 
-* The comparator reads a copy of the input that a transmission gate holds on small caps, opened
-* on the top plates' early edge, so that it decides on the MDAC's sample; it strobes when ps
-* falls, after the top plates are isolated, so that its kickback cannot reach the sampled charge.
+* The comparator reads a copy of the input that comparator_hold takes just after the top plates
+* open, so that it decides on the MDAC's sample; it strobes when ps falls, after the top plates
+* are isolated, so that its kickback cannot reach the sampled charge.
 
 .subckt stage_s1 vinp vinn voutp voutn bit qs qse qa qae rm swin rst swap
 + zero ref frc fval ib vcm vrefp vrefn vdd vss
@@ -16,10 +16,7 @@ xbootn vinn bsn bfn sin sinb vdd vss bootstrap_switch
 xmdac bsp bfp bsn bfn voutp voutn xp xn ps psb pse pseb pa pab bit frc fval zero ref
 + vcm vrefp vrefn vdd vss sin sinb mdac_s1
 xota xn xp voutp voutn vcm ps pa ib vdd vss ota_s1
-xhold vinp vinn hp hn pse vdd vss tgate2
-* hold caps, large against the comparator's kickback, tau near the MDAC's input network
-xchp hp vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
-xchn hn vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+xhold vinp vinn hp hn pse vdd vss comparator_hold
 xcomp hp hn psb bit bitb vdd vss comparator
 
 * wire load estimates between the cells; the drawn OTA, array and comparator carry their own
@@ -43,9 +40,7 @@ xbypn vbypn bsn bfn bin binb vdd vss bootstrap_bypass
 xmdac vinp vinn voutp voutn xp xn ps psb pse pseb pa pab bit frc fval zero ref
 + vcm vrefp vrefn vdd vss byp bsp bfp bsn bfn bin binb mdac_s2
 xota xn xp voutp voutn vcm ps pa ib vdd vss ota_s2
-xhold selp seln hp hn pse vdd vss tgate2
-xchp hp vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
-xchn hn vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+xhold selp seln hp hn pse vdd vss comparator_hold
 xcomp hp hn psb bit bitb vdd vss comparator
 
 * wire load estimates

@@ -129,10 +129,11 @@ In normal conversion every control input is low.
 
 | cell | form | contents |
 |---|---|---|
-| ota_s1, ota_s2, ota_unit | xschem (ota_s1 drawn) | NMOS-input folded cascode, switched-capacitor CMFB, output reset to vcm while sampling, own bias from a 10 uA reference with diode cascode biases |
+| ota_s1, ota_s2, ota_unit | xschem (ota_s1 drawn) | NMOS-input folded cascode, switched-capacitor CMFB, output reset to vcm while sampling, own bias from a 10 uA reference with diode cascode biases; in ota_s2 and ota_unit the CMFB reference is a replica half circuit |
 | mdac_s1, mdac_s2, mdac_unit | xschem | Cs = 9 and Cf = 10 MIM units a side, top- and bottom-plate switches, DAC, zero and reference switches, bit and mode decode; mdac_s2 also drives its bypass switches |
 | cap_array_s1 | xschem, drawn | stage 1's 38 MIM units, common centroid inside a ring of dummies |
 | comparator | xschem, drawn | StrongARM with output buffers that switch only on a resolved decision, and a NOR latch |
+| comparator_hold | xschem | transmission gate and 100 fF a side that hold the input for the comparator of stages 1 and 2, opened just after the top plates |
 | bootstrap_switch | xschem | stage 1 sampling switch, one boosted gate for the Cs and Cf switches |
 | bootstrap_bypass | xschem | half-size copy of bootstrap_switch, through which stage 2 samples the input while stage 1 is out |
 | clock_gen | xschem | non-overlapping p1 and p2 with early phases |
@@ -156,6 +157,7 @@ part of the specification not yet built.
 | `signoff/comparator.toml` | analog | the drawn comparator: DRC, LVS, its systematic offset, and a planted layout fault |
 | `signoff/ota_s1.toml` | analog | the drawn stage 1 OTA: DRC, LVS and its systematic offset |
 | `signoff/cap_array_s1.toml` | analog | the drawn capacitor array: DRC, LVS, its Cs/Cf ratio and the match between its sides |
+| `signoff/crossings.toml` | models | the output common mode of stage 2 and a unit stage at the sf and fs crossings where it once failed |
 
 `benches/crossings.toml` and `benches/mismatch.toml` serve the longer runs outside CI.
 
