@@ -334,7 +334,10 @@ Stage and converter
        bench ran its whole deck (offset, hysteresis, delay and hold) for each of 90 mismatch
        samples.
      - The removal and frontend rows come first among the project's rows, and the ss_cold and
-       ff_hot offset rows read a deck that finds the offset alone.
+       ff_hot offset rows read a deck that finds the offset alone. The next run took 53 min 56 s:
+       its runs add up to about 233 job-minutes, so five jobs cannot finish in under 47 minutes in
+       any order, and the pipeline runs had grown to 35 to 37 minutes with the comparator hold. The
+       miss is listed in ``signoff/pending``.
 
 Front end
 ---------

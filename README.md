@@ -22,24 +22,28 @@ schematics, in all twelve stages for the comparator. Every other cell is simulat
 schematic with junction areas and estimated wire loads. The devices are silent in transient, so no
 figure includes noise. Figures without mismatch unless a sample count is given.
 
-Every figure below was printed by one run of `.ci/run` on a clean clone of commit 0fce0c3 (an empty HOME).
+Every figure below was printed by one run of `.ci/run` on a clean clone of commit 62625e9 (an empty HOME).
 The last column is signoff's label of the netlists: in `signoff/arapipecal.toml` the drawn comparator, array and
 stage 1 OTA are extracted even where it says schematic, and in the three analog configurations the cell is its layout.
 Where a row holds at a supply or temperature crossing, the point is given beside the figure.
 
 | row | limit | tt | ss_cold | ff_hot | netlists |
 |---|---|---|---|---|---|
-| sndr_typical | >= 40 dB | 60 |  |  | schematic |
-| sndr | >= 40 dB | 60 | 58.47 | 58.74 | schematic |
-| power | <= 14 mW | 3.742 |  |  | schematic |
-| settling | <= 0.1 % | 0.01672 | 0.04939 | 0.01118 | schematic |
-| phase_margin | >= 60 deg | 65.43 | 64.89 | 65.96 | schematic |
-| cm_phase_margin | >= 45 deg | 76.28 | 74.29 | 78.12 | schematic |
+| sndr_typical | >= 40 dB | 59.97 |  |  | schematic |
+| sndr | >= 40 dB | 59.97 | 58.15 | 58.75 | schematic |
+| power | <= 14 mW | 3.83 |  |  | schematic |
+| settling | <= 0.1 % | 0.01313 | 0.07624 | 0.01158 | schematic |
+| phase_margin | >= 60 deg | 65.62 | 66.97 | 65.1 | schematic |
+| cm_phase_margin | >= 45 deg | 75.89 | 73.5 | 78.02 | schematic |
 | comparator_offset, 30 samples, sigma | <= 6 mV | 2.392 (sigma of 30 samples) |  |  | configured |
 | bias_startup | <= 10 us | 0.275 | 0.3203 | 0.175 | schematic |
 | bias_current | <= 2 % | 0.002642 | 0.002402 | 0.003225 | schematic |
 | removal_code_error | <= 2 LSB | 0.38 |  |  | schematic |
 | removal_misplaced | <= 0 | 0 |  |  | schematic |
+| frontend_skew | <= 0.1 ns | 0.0225 | 0.0262 | 0.0153 | schematic |
+| frontend_hd3_s1 | <= -65 dBc | -81.95 | -82.35 | -79.56 | schematic |
+| frontend_hd3_s2 | <= -65 dBc | -78.35 | -79.43 | -74.57 | schematic |
+| strobe_alignment | <= 0.3 ns | 0.09888 | 0.009721 | 0.1105 | schematic |
 | clock_nonoverlap_low | >= 1 ns | 1.673 | 2.151 | 1.392 | schematic |
 | clock_nonoverlap_high | <= 2.5 ns | 1.678 | 2.154 | 1.394 | schematic |
 | clock_early_lead_low | >= 0.5 ns | 0.7172 | 0.8383 | 0.6389 | schematic |
@@ -53,29 +57,26 @@ Where a row holds at a supply or temperature crossing, the point is given beside
 | ota_gain_swing | >= 60 dB | 65.81 | 64.22 | 64.99 | schematic |
 | ota_gain_swing_hot_low_supply | >= 60 dB |  | 64.21 (temp=85 vdd=1.71) | 61.99 (temp=85 vdd=1.71) | schematic |
 | ota_offset_s1, 30 samples, sigma | <= 3 mV | 1.485 (sigma of 30 samples) |  |  | schematic |
-| ota_offset_s2, 30 samples, sigma | <= 3 mV | 1.519 (sigma of 30 samples) |  |  | schematic |
-| ota_offset_unit, 30 samples, sigma | <= 3 mV | 1.881 (sigma of 30 samples) |  |  | schematic |
-| code_error | <= 0.5 LSB | 0.309 | 0.443 | 0.365 | schematic |
-| pipeline_common_mode | <= 10 mV | 1.926 | 3.529 | 6.271 | schematic |
+| ota_offset_s2, 30 samples, sigma | <= 3 mV | 1.523 (sigma of 30 samples) |  |  | schematic |
+| ota_offset_unit, 30 samples, sigma | <= 3 mV | 1.957 (sigma of 30 samples) |  |  | schematic |
+| code_error | <= 0.5 LSB | 0.306 | 0.441 | 0.364 | schematic |
+| pipeline_common_mode | <= 10 mV | 1.758 | 4.045 | 6.607 | schematic |
 | clock_early_lead_cold_high_supply | >= 0.5 ns |  |  | 0.5273 (temp=-40 vdd=1.89) | schematic |
 | clock_early_lead_hot_low_supply | <= 1 ns |  | 0.9466 (temp=85 vdd=1.71) |  | schematic |
 | phase_reset_state | <= 0 | 0 | 0 | 0 | schematic |
 | bootstrap_stress_cold_high_supply | <= 1.95 V |  | 1.924 (temp=-40 vdd=1.89) | 1.918 (temp=-40 vdd=1.89) | schematic |
 | bootstrap_bypass_on_resistance | <= 300 ohm | 216.1 | 213.6 | 251.1 | schematic |
-| frontend_skew | <= 0.1 ns | 0.0228 | 0.0249 | 0.0176 | schematic |
-| frontend_hd3_s1 | <= -65 dBc | -81.8 | -81.89 | -79.88 | schematic |
-| frontend_hd3_s2 | <= -65 dBc | -78.22 | -79.57 | -75.26 | schematic |
-| strobe_alignment | <= 0.3 ns | 1.126 | 1.627 | 0.9506 | schematic |
-| settle_common_mode | <= 10 mV | 1.8 | 1.372 | 5.407 | schematic |
-| settle_static_error | <= 1 mV | 0.03359 | 0.5247 | 0.2911 | schematic |
+| settle_common_mode | <= 10 mV | 1.993 | 4.681 | 5.758 | schematic |
+| settle_static_error | <= 1 mV | 0.07001 | 0.8399 | 0.358 | schematic |
 | comparator_systematic_offset | >= -1 and <= 1 mV | -0.003281 | -0.00206 | 0.006638 | layout |
 | ota_s1_systematic_offset | >= -1 and <= 1 mV | 1.12e-09 | 1.151e-08 | -1.345e-08 | layout |
 | cap_array_ratio_error | <= 0.1 % | 0.01795 | 0.01562 | 0.02076 | layout |
 | cap_array_side_mismatch | <= 0.05 % | 0.0005034 | 0.0004382 | 0.0005823 | layout |
 
-The same run gave SFDR 64.42, 63.45 and 62.04 dB at tt, ss_cold and ff_hot, and the pipeline bench took 32.2,
-33.3 and 31.6 minutes there. `strobe_alignment` is missed and listed in `signoff/pending`. The model and
-calibration logic rows are not built and are listed there too.
+The same run gave SFDR 64.51, 61.59 and 62.07 dB at tt, ss_cold and ff_hot, and the pipeline bench took 35.7,
+37.3 and 35.0 minutes there. `signoff/crossings.toml` gave 6.10 mV at sf_cold_high (sf, 1.89 V, -40 C) and
+6.52 mV at fs_hot_low (fs, 1.71 V, 85 C) for `settle_common_mode_crossed` (at most 10 mV). The model and
+calibration logic rows are not built and are listed in `signoff/pending`.
 
 The pipeline bench takes its weights from forced-bit runs of each stage kind at the same corner and
 puts a breakpoint every 0.1 ns from 0.5 to 5 ns after every clock edge. Halving that step at ff_hot
@@ -89,20 +90,29 @@ in place through its own zero, reference and forced-bit inputs in the same trans
 0.391 and 0.342 LSB, SFDR 64.7, 63.4 and 64.6 dB. No sample stopped in the model parameter check.
 The stages' output offsets spread from -11.3 to +10.0 mV, and seed 2's output common mode at the
 reads reached 10.8 mV, above the 10 mV that the `pipeline_common_mode` row holds without mismatch.
+These seeds ran before the CMFB replica and the comparator hold, and have not been rerun since.
 
 `make crossings` ran the short benches outside CI at ss and ff with both supply and temperature
 ends, at sf and fs with the same four points, and at ss and ff with resistors and capacitors
-opposite to the transistors (`doc/crossings-blocks.md`, `doc/crossings-stage.md`). Every row held
-there except the settle bench's output common mode, which reaches 14.55 mV at fs, 1.71 V, 85 C and
-12.01 mV at sf, 1.89 V, -40 C against 10 mV, and is listed in `signoff/pending`. The settle and
-bootstrap benches have not been run at the opposite R/C corners. The narrowest margins were the
-early lead (0.527 ns at ff, 1.89 V, -40 C against 0.5 ns), the phase margin (60.9 deg at fs, 1.89 V,
--40 C) and the bypass switch's on-resistance (285 ohm at ss, 1.71 V, 85 C against 300 ohm).
+opposite to the transistors (`doc/crossings-blocks.md`, `doc/crossings-stage.md`). The first run
+found one failure: the settle bench's output common mode reached 14.55 mV at fs, 1.71 V, 85 C and
+12.01 mV at sf, 1.89 V, -40 C against 10 mV. The CMFB reference of ota_s2 and ota_unit is now a
+replica half circuit, and the tail, sinks and NMOS cascodes are copies of one-finger devices; the
+rerun gave at most 6.6 mV at sf and fs and 6.8 mV at the R/C crossings, and `signoff/crossings.toml`
+keeps the two failing points as the row `settle_common_mode_crossed` in CI. In the rerun every row
+held at every crossing. The narrowest margins were the early lead (0.527 ns at ff, 1.89 V, -40 C
+against 0.5 ns), the settle bench's static error (0.84 mV in the unit stage at ss, 1.71 V, -40 C
+against 1 mV), the OTA gain over the swing (60.6 dB at ss_rc_low, 1.71 V, 85 C against 60 dB) and
+the bypass switch's on-resistance (285 ohm at ss, 1.71 V, 85 C against 300 ohm). The frontend
+bench has not been run at the crossings; it ran at tt, ss_cold and ff_hot only.
 
-CI (`.ci/run`, the command above) ran for 47 min 41 s on 8 cores with `signoff run -j 5`, above its 45-minute
-aim, and its peak memory was 17.1 GB in use (16.6 GB above the level before the run), within 18 GB. It ended
-`SIGNOFF OPEN` for `signoff/arapipecal.toml`, with every failing item in `signoff/pending`, and `SIGNOFF PASS`
-for the comparator, the stage 1 OTA and the capacitor array.
+CI (`.ci/run`, the command above) ran for 53 min 56 s on 8 cores with `signoff run -j 5`, above its 45-minute
+limit, and its peak memory was 17.4 GB in use (16.9 GB above the level before the run), within 18 GB. The runs
+of `signoff/arapipecal.toml` add up to about 233 job-minutes (pipeline 108, frontend 47, settle 26, removal 20,
+comparator 21, the rest 12), so five jobs cannot finish them in under 47 minutes; the miss is listed in
+`signoff/pending`. The run ended `SIGNOFF OPEN` for `signoff/arapipecal.toml`, with every failing item in
+`signoff/pending`, and `SIGNOFF PASS` for the comparator, the stage 1 OTA, the capacitor array and the
+crossings configuration.
 
 ## Ports of adc_core
 
