@@ -18,10 +18,13 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/stage1.tcl
 
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-# signoff counts a command bench as one job, though the removal bench runs two cores at once.
-# Five jobs hold at most three pipeline runs, the removal runs and a settle deck, about 18 GB.
-JOBS ?= 5
+MAIN_CONFIG := signoff/arapipecal.toml
+SHORT_CONFIGS := $(filter-out %.limits.toml $(MAIN_CONFIG),$(wildcard signoff/*.toml))
+# signoff counts a command bench as one job, though the tt pipeline run also runs the removal core
+# for its first 16 minutes. Six jobs hold three pipeline runs, the removal core, three settle or
+# frontend decks and one short run of the other configurations: eight ngspice processes on eight
+# cores, about 16 GB.
+JOBS ?= 6
 
 test:
 	python3 -m pytest -q tests
@@ -33,8 +36,16 @@ layout-png: layout
 	$(PYTHON_EXE) layout/render.py build/layout/cap_array_s1.gds doc/cap_array_layout.png 1000 545
 	$(PYTHON_EXE) layout/render.py build/layout/ota_s1.gds doc/ota_s1_layout.png 900 620
 
+# the short configurations run one job at a time beside the main one; their reports follow its own
 signoff: netlists layout
-	@status=0; for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=1; done; exit $$status
+	@mkdir -p build/signoff-logs; \
+	( status=0; for config in $(SHORT_CONFIGS); do \
+	    signoff run -j 1 $$config > build/signoff-logs/$$(basename $$config .toml).log 2>&1 || status=1; \
+	  done; exit $$status ) & short=$$!; \
+	status=0; signoff run -j $(JOBS) $(MAIN_CONFIG) || status=1; \
+	wait $$short || status=1; \
+	for config in $(SHORT_CONFIGS); do cat build/signoff-logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 check: netlists test signoff
 

@@ -297,10 +297,13 @@ def residue_common_mode(path, first_strobe, samples=SAMPLES):
     return worst
 
 
-def main(in_place):
+def main(in_place, removal_corner):
     env = ngspice.environment()
     work = env["dir"] / "pipeline"
     began = time.time()
+    with_removal = env["corner"] == removal_corner
+    if in_place and with_removal:
+        raise ngspice.SimulationError("the removal run takes its weights from the stage deck, not in place")
     if in_place:
         controls, reads = in_place_controls(env["vdd"])
         warmup, title = IN_PLACE_WARMUP, "arapipecal whole pipeline, stages measured in place, coherent record"
@@ -308,11 +311,20 @@ def main(in_place):
         controls, reads = None, None
         warmup, title = WARMUP, "arapipecal whole pipeline, coherent record"
     core = ngspice.start("pipeline", core_deck(env, title, warmup + SAMPLES + LATENCY, controls, warmup), work)
+    if with_removal:
+        import removal
+        # The record's first periods are the ten-stage reference of the removal run: the same
+        # circuit, input and time steps up to the removal run's end.
+        moved = ngspice.start("removal", removal.removal_deck(env), work / "removal")
     figures = ngspice.finish(core)
+    if with_removal:
+        ngspice.finish(moved)
     if in_place:
         stages = in_place_stages(work / "outputs.txt", reads)
     else:
-        stages, _ = stage_figures(stage_runs(env, work))
+        stages, unit = stage_figures(stage_runs(env, work))
+    if with_removal:
+        removal.report(work / "bits.txt", work / "removal/bits.txt", stages, unit, env["vdd"], work / "removal")
     if "power_mw" not in figures:
         raise ngspice.SimulationError("the pipeline run printed no power")
 
@@ -332,9 +344,19 @@ def main(in_place):
     print(f"run_minutes = {(time.time() - began) / 60:.2f}")
 
 
+def removal_corner(args):
+    """The corner named after --removal-at, at which stage 3 also leaves and rejoins."""
+    if "--removal-at" not in args:
+        return None
+    index = args.index("--removal-at") + 1
+    if index >= len(args):
+        raise ngspice.SimulationError("--removal-at needs a corner name")
+    return args[index]
+
+
 if __name__ == "__main__":
     try:
-        main("--in-place" in sys.argv[1:])
+        main("--in-place" in sys.argv[1:], removal_corner(sys.argv[1:]))
     except (ngspice.SimulationError, measure.MeasureError) as error:
         print(f"pipeline bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,6 +1,4 @@
-#!/usr/bin/env python3
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -10,8 +8,7 @@ sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from arapipecal import measure, ngspice  # noqa: E402
-from pipeline import (CLOCK_DELAY, LATENCY, PERIOD, VREF, WARMUP, core_deck,  # noqa: E402
-                      first_strobe_time, residue_common_mode, stage_figures, stage_runs)
+from pipeline import CLOCK_DELAY, LATENCY, PERIOD, VREF, WARMUP, core_deck  # noqa: E402
 
 REMOVED = 3
 HANDED_OVER = WARMUP + 4
@@ -73,39 +70,21 @@ def encode_run(times, traces, stages, unit, removal, vdd):
     return np.array(codes)
 
 
-def main():
-    env = ngspice.environment()
-    vdd = env["vdd"]
-    work = env["dir"] / "removal"
-    began = time.time()
+def removal_deck(env):
     periods = LAST_SAMPLE + LATENCY + 1
-    reference = ngspice.start("reference", core_deck(env, "arapipecal ten-stage reference run", periods), work / "reference")
-    removal = ngspice.start("removal", core_deck(env, "arapipecal stage 3 out and back", periods, controls(vdd)),
-                            work / "removal")
-    ngspice.finish(reference)
-    ngspice.finish(removal)
-    stages, unit = stage_figures(stage_runs(env, work))
+    return core_deck(env, "arapipecal stage 3 out and back", periods, controls(env["vdd"]))
 
-    ten = encode_run(*ngspice.read_wrdata(work / "reference/bits.txt", 12), stages, unit, False, vdd)
-    moved = encode_run(*ngspice.read_wrdata(work / "removal/bits.txt", 12), stages, unit, True, vdd)
+
+def report(reference_bits, removal_bits, stages, unit, vdd, folder):
+    """Codes of the removal run against the ten-stage codes of the reference, sample by sample."""
+    ten = encode_run(*ngspice.read_wrdata(reference_bits, 12), stages, unit, False, vdd)
+    moved = encode_run(*ngspice.read_wrdata(removal_bits, 12), stages, unit, True, vdd)
     error = np.abs(moved - ten) / LSB
     nearest = [int(np.argmin(np.abs(ten - code))) for code in moved]
     misplaced = sum(1 for index, near in enumerate(nearest) if near != index)
-    np.savetxt(work / "codes.txt", np.column_stack([np.arange(WARMUP, LAST_SAMPLE + 1), ten, moved, error]),
+    np.savetxt(folder / "codes.txt", np.column_stack([np.arange(WARMUP, LAST_SAMPLE + 1), ten, moved, error]),
                fmt="%.6g", header="sample ten_stage removal error_lsb")
-    print(f"code_error_lsb = {error.max():.3f}")
-    print(f"handed_over_error_lsb = {error[HANDED_OVER - WARMUP]:.3f}")
-    print(f"nine_stage_error_lsb = {error[HANDED_OVER - WARMUP + 1:RETURNED_AFTER - WARMUP + 1].max():.3f}")
-    print(f"misplaced_samples = {misplaced}")
-    common_mode = residue_common_mode(work / "reference/outputs.txt", first_strobe_time(WARMUP),
-                                      LAST_SAMPLE - WARMUP + 1)
-    print(f"common_mode_error_mv = {common_mode * 1e3:.3f}")
-    print(f"run_minutes = {(time.time() - began) / 60:.2f}")
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except (ngspice.SimulationError, measure.MeasureError) as error:
-        print(f"removal bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    print(f"removal_code_error_lsb = {error.max():.3f}")
+    print(f"removal_handed_over_error_lsb = {error[HANDED_OVER - WARMUP]:.3f}")
+    print(f"removal_nine_stage_error_lsb = {error[HANDED_OVER - WARMUP + 1:RETURNED_AFTER - WARMUP + 1].max():.3f}")
+    print(f"removal_misplaced_samples = {misplaced}")

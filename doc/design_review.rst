@@ -31,7 +31,8 @@ marked *planned* belongs to a part that is not built yet and stands in ``signoff
      - With stage k out, stage k+1's comparator would still see stage k's node.
      - serious
      - One input multiplexer (``inmux``) feeds the MDAC and the comparator of each stage.
-     - ``removal`` bench: stage 3 out for a few samples, codes against an undisturbed run.
+     - Removal run of the ``pipeline`` bench at tt: stage 3 out for a few samples, codes against
+       the undisturbed record.
    * - R4
      - Unmodelled static error moves model-minus-transistor SNDR by more than 2 dB.
      - serious
@@ -60,8 +61,8 @@ marked *planned* belongs to a part that is not built yet and stands in ``signoff
      - A measured stage drives the ring bus and spare A, 1.4 times its next-stage load.
      - moderate
      - The settle bench runs every stage kind with the ring bus as load. The bus stays one net,
-       since every stage settles to 0.05 % or better with it as load at every corner, so it is not
-       cut into segments.
+       since every stage settles within the 0.1 % of the ``settling`` row with it as load at every
+       corner (worst: the unit stage at ss_cold), so it is not cut into segments.
      - ``settle`` bench, ring-bus cases.
    * - R9
      - Stage 2 as front end samples on its own early phase.
@@ -87,7 +88,8 @@ marked *planned* belongs to a part that is not built yet and stands in ``signoff
      - A same-edge hand-off of each stage's phase select from the logic is never timed.
      - moderate
      - ``clock_gen`` and ``phase_sel`` build the stagger from one request per stage.
-     - ``removal`` bench; planned: logic bench for the swapped-stage bit capture.
+     - Removal run of the ``pipeline`` bench at tt; planned: logic bench for the swapped-stage bit
+       capture.
    * - R14
      - The pass time assumed no ring recalibration.
      - minor
@@ -107,10 +109,11 @@ marked *planned* belongs to a part that is not built yet and stands in ``signoff
      - No transistor run takes a stage out, so a crossed bypass pair or a wrong swap edge would pass
        every row while the output is wrong for about 512 periods in each pass.
      - serious
-     - The ``removal`` bench takes stage 3 out through its control lines, hands its last residue
-       to the ring and returns it, and compares every code with a ten-stage run of the same input.
-     - ``removal`` bench (stage 3). Runs for an even stage and for stage 1, and the comparison with
-       the model, are listed in ``signoff/pending``.
+     - The ``pipeline`` bench at tt takes stage 3 out through its control lines in a second core
+       run beside its record, hands its last residue to the ring and returns it, and compares every
+       code with the record's ten-stage code of the same sample.
+     - Rows ``removal_code_error`` and ``removal_misplaced`` (stage 3). Runs for an even stage and
+       for stage 1, and the comparison with the model, are listed in ``signoff/pending``.
    * - R18
      - The ring's fixed-point iteration diverges for the spares' common offset. Each spare's residue
        is read by both spares, so their offsets add o/(G - 1) = 1.11 o to the reading, and the update
@@ -153,7 +156,7 @@ reading (R31 to R35).
      - ``code_error`` row; unit test ``test_code_error_sees_a_dead_last_stage``. No planted fault
        on the pipeline bench, since a fault reruns its row at every corner (R5).
    * - R21
-     - The removal bench never runs the removed stage's calibration cases, so the technique is
+     - The removal run never runs the removed stage's calibration cases, so the technique is
        not run on transistors.
      - serious
      - A removal-and-measure bench with the ring digitising each calibration residue.
@@ -250,4 +253,4 @@ reading (R31 to R35).
      - Whole-core removal runs at three corners would not fit CI's memory.
      - moderate
      - Whole-core removal runs at tt only.
-     - ``removal`` rows at tt.
+     - ``removal_code_error`` and ``removal_misplaced`` rows at tt.
