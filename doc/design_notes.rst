@@ -336,8 +336,17 @@ Stage and converter
      - The removal and frontend rows come first among the project's rows, and the ss_cold and
        ff_hot offset rows read a deck that finds the offset alone. The next run took 53 min 56 s:
        its runs add up to about 233 job-minutes, so five jobs cannot finish in under 47 minutes in
-       any order, and the pipeline runs had grown to 35 to 37 minutes with the comparator hold. The
-       miss is listed in ``signoff/pending``.
+       any order, and the pipeline runs had grown to 35 to 37 minutes with the comparator hold.
+   * - CI took 53 min 56 s, against 45.
+     - The settle deck held fifteen stages in 4.2 GB, so three settle runs beside the three
+       pipeline runs did not fit 18 GB and five jobs were the most. The removal bench ran a
+       ten-stage reference core that repeats the first 20 periods of the tt record, step for step.
+     - The settle bench runs its six cases one deck at a time, each with the clock generator loaded
+       by the core's wire load (at most 1.1 GB, 3 to 4 minutes a corner). The tt pipeline run
+       takes stage 3 out in a second core beside its record and reads the ten-stage codes from the
+       record. ``signoff run`` takes six jobs, and the short configurations run beside it. CI then
+       took 34 min 40 s with a peak of 16.0 GB (commit 311330a). The worst settling error moved
+       from 0.076 % to 0.083 % (unit stage, ring bus, ss_cold) with the lighter clock load.
 
 Front end
 ---------

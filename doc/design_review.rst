@@ -220,8 +220,9 @@ reading (R31 to R35).
    * - R30
      - CI peaked at 23.1 GB with nothing capping concurrency.
      - moderate
-     - The forced-bit runs of the three stage kinds share one deck, and ``signoff run`` takes five
-       jobs. ``.ci/run`` prints its wall time and peak memory.
+     - The forced-bit runs of the three stage kinds share one deck, the settle bench runs one deck
+       a case, and ``signoff run`` takes six jobs. ``.ci/run`` prints its wall time and peak
+       memory.
      - The CI run recorded in the README.
    * - R31
      - The bypass alone cannot bring stage 2 within 0.1 ns of stage 1.

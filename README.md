@@ -22,7 +22,7 @@ schematics, in all twelve stages for the comparator. Every other cell is simulat
 schematic with junction areas and estimated wire loads. The devices are silent in transient, so no
 figure includes noise. Figures without mismatch unless a sample count is given.
 
-Every figure below was printed by one run of `.ci/run` on a clean clone of commit 62625e9 (an empty HOME).
+Every figure below was printed by one run of `.ci/run` on a clean clone of commit 311330a (an empty HOME).
 The last column is signoff's label of the netlists: in `signoff/arapipecal.toml` the drawn comparator, array and
 stage 1 OTA are extracted even where it says schematic, and in the three analog configurations the cell is its layout.
 Where a row holds at a supply or temperature crossing, the point is given beside the figure.
@@ -32,7 +32,7 @@ Where a row holds at a supply or temperature crossing, the point is given beside
 | sndr_typical | >= 40 dB | 59.97 |  |  | schematic |
 | sndr | >= 40 dB | 59.97 | 58.15 | 58.75 | schematic |
 | power | <= 14 mW | 3.83 |  |  | schematic |
-| settling | <= 0.1 % | 0.01313 | 0.07624 | 0.01158 | schematic |
+| settling | <= 0.1 % | 0.01029 | 0.08271 | 0.01649 | schematic |
 | phase_margin | >= 60 deg | 65.62 | 66.97 | 65.1 | schematic |
 | cm_phase_margin | >= 45 deg | 75.89 | 73.5 | 78.02 | schematic |
 | comparator_offset, 30 samples, sigma | <= 6 mV | 2.392 (sigma of 30 samples) |  |  | configured |
@@ -66,16 +66,17 @@ Where a row holds at a supply or temperature crossing, the point is given beside
 | phase_reset_state | <= 0 | 0 | 0 | 0 | schematic |
 | bootstrap_stress_cold_high_supply | <= 1.95 V |  | 1.924 (temp=-40 vdd=1.89) | 1.918 (temp=-40 vdd=1.89) | schematic |
 | bootstrap_bypass_on_resistance | <= 300 ohm | 216.1 | 213.6 | 251.1 | schematic |
-| settle_common_mode | <= 10 mV | 1.993 | 4.681 | 5.758 | schematic |
-| settle_static_error | <= 1 mV | 0.07001 | 0.8399 | 0.358 | schematic |
+| settle_common_mode | <= 10 mV | 1.952 | 4.535 | 5.624 | schematic |
+| settle_static_error | <= 1 mV | 0.03833 | 0.8596 | 0.2941 | schematic |
 | comparator_systematic_offset | >= -1 and <= 1 mV | -0.003281 | -0.00206 | 0.006638 | layout |
 | ota_s1_systematic_offset | >= -1 and <= 1 mV | 1.12e-09 | 1.151e-08 | -1.345e-08 | layout |
 | cap_array_ratio_error | <= 0.1 % | 0.01795 | 0.01562 | 0.02076 | layout |
 | cap_array_side_mismatch | <= 0.05 % | 0.0005034 | 0.0004382 | 0.0005823 | layout |
 
-The same run gave SFDR 64.51, 61.59 and 62.07 dB at tt, ss_cold and ff_hot, and the pipeline bench took 35.7,
-37.3 and 35.0 minutes there. `signoff/crossings.toml` gave 6.10 mV at sf_cold_high (sf, 1.89 V, -40 C) and
-6.52 mV at fs_hot_low (fs, 1.71 V, 85 C) for `settle_common_mode_crossed` (at most 10 mV). The model and
+The same run gave SFDR 64.51, 61.59 and 62.07 dB at tt, ss_cold and ff_hot, and the pipeline bench took 31.5,
+34.0 and 31.7 minutes there; at tt that includes the removal run of stage 3, which runs beside the record and
+reads its ten-stage codes from it. `signoff/crossings.toml` gave 5.68 mV at sf_cold_high (sf, 1.89 V, -40 C) and
+6.63 mV at fs_hot_low (fs, 1.71 V, 85 C) for `settle_common_mode_crossed` (at most 10 mV). The model and
 calibration logic rows are not built and are listed in `signoff/pending`.
 
 The pipeline bench takes its weights from forced-bit runs of each stage kind at the same corner and
@@ -94,25 +95,27 @@ These seeds ran before the CMFB replica and the comparator hold, and have not be
 
 `make crossings` ran the short benches outside CI at ss and ff with both supply and temperature
 ends, at sf and fs with the same four points, and at ss and ff with resistors and capacitors
-opposite to the transistors (`doc/crossings-blocks.md`, `doc/crossings-stage.md`). The first run
-found one failure: the settle bench's output common mode reached 14.55 mV at fs, 1.71 V, 85 C and
-12.01 mV at sf, 1.89 V, -40 C against 10 mV. The CMFB reference of ota_s2 and ota_unit is now a
-replica half circuit, and the tail, sinks and NMOS cascodes are copies of one-finger devices; the
-rerun gave at most 6.6 mV at sf and fs and 6.8 mV at the R/C crossings, and `signoff/crossings.toml`
-keeps the two failing points as the row `settle_common_mode_crossed` in CI. In the rerun every row
-held at every crossing. The narrowest margins were the early lead (0.527 ns at ff, 1.89 V, -40 C
-against 0.5 ns), the settle bench's static error (0.84 mV in the unit stage at ss, 1.71 V, -40 C
-against 1 mV), the OTA gain over the swing (60.6 dB at ss_rc_low, 1.71 V, 85 C against 60 dB) and
-the bypass switch's on-resistance (285 ohm at ss, 1.71 V, 85 C against 300 ohm). The frontend
-bench has not been run at the crossings; it ran at tt, ss_cold and ff_hot only.
+opposite to the transistors. The first run found one failure: the settle bench's output common mode
+reached 14.55 mV at fs, 1.71 V, 85 C and 12.01 mV at sf, 1.89 V, -40 C against 10 mV. The CMFB
+reference of ota_s2 and ota_unit is now a replica half circuit, and the tail, sinks and NMOS
+cascodes are copies of one-finger devices. `signoff/crossings.toml` keeps the two failing points as
+the row `settle_common_mode_crossed` in CI. The settle and bootstrap benches were last run at every
+crossing on commit 311330a (`doc/crossings-stage.md`), and the block benches on commit ecad4d2
+(`doc/crossings-blocks.md`). Every row held at every crossing. The narrowest margins were the early
+lead (0.527 ns at ff, 1.89 V, -40 C against 0.5 ns), the settle bench's static error (0.86 mV in the
+unit stage at ss, 1.71 V, -40 C against 1 mV), its settling error (0.083 % in the unit stage with
+the ring bus as load at the same point, against 0.1 %), the OTA gain over the swing (60.6 dB at
+ss_rc_low, 1.71 V, 85 C against 60 dB) and the bypass switch's on-resistance (285 ohm at ss, 1.71 V,
+85 C against 300 ohm). The output common mode reached at most 6.6 mV. The frontend bench has not
+been run at the crossings; it ran at tt, ss_cold and ff_hot only.
 
-CI (`.ci/run`, the command above) ran for 53 min 56 s on 8 cores with `signoff run -j 5`, above its 45-minute
-limit, and its peak memory was 17.4 GB in use (16.9 GB above the level before the run), within 18 GB. The runs
-of `signoff/arapipecal.toml` add up to about 233 job-minutes (pipeline 108, frontend 47, settle 26, removal 20,
-comparator 21, the rest 12), so five jobs cannot finish them in under 47 minutes; the miss is listed in
-`signoff/pending`. The run ended `SIGNOFF OPEN` for `signoff/arapipecal.toml`, with every failing item in
-`signoff/pending`, and `SIGNOFF PASS` for the comparator, the stage 1 OTA, the capacitor array and the
-crossings configuration.
+CI (`.ci/run`, the command above) ran for 34 min 40 s on 8 cores, within its 45-minute limit but
+above the 30 minutes aimed at, and its peak memory was 16.0 GB in use (15.5 GB above the level before
+the run), within 18 GB. `signoff run -j 6` takes `signoff/arapipecal.toml`, while the four short
+configurations run one job at a time beside it. The three pipeline runs set the wall time. The run
+ended `SIGNOFF OPEN` for `signoff/arapipecal.toml`, with every failing item in `signoff/pending`, and
+`SIGNOFF PASS` for the comparator, the stage 1 OTA, the capacitor array and the crossings
+configuration.
 
 ## Ports of adc_core
 
