@@ -146,7 +146,7 @@ reading (R31 to R35).
      - A dummy PWL source puts a corner every 0.1 ns from 0.5 to 5 ns after every clock edge, so
        each top-plate opening and strobe is taken with a 0.1 ns step.
      - Step study at ff_hot (``doc/step_study.rst``): 57.92 dB at 0.1 ns and at 0.05 ns, every bit
-       equal.
+       equal; on commit 311330a 58.75 dB at both, every bit equal.
    * - R20
      - With bits 8 to 10 held constant the SNDR stays above 40 dB, so a dead comparator in a late
        stage signs off.

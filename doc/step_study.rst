@@ -7,9 +7,10 @@ top-plate opening and the comparator strobe of each stage at every corner, so ea
 instant of a moving input is taken with the fine step. The default is 0.1 ns, and
 ``ARAPIPECAL_SAMPLING_STEP_NS`` overrides it for this study.
 
-The study ran at ff_hot, the corner at which the 1 ns step had cost most. It used the circuits of
-commit 9ef0eac and the bench of commit 1579b5f, except that the forced-bit runs were then three
-decks instead of one (the same stages and cases). ``make step-study`` repeats it.
+The study ran at ff_hot, the corner at which the 1 ns step had cost most. The first three rows
+used the circuits of commit 9ef0eac and the bench of commit 1579b5f, except that the forced-bit
+runs were then three decks instead of one (the same stages and cases), and the 1 ns row those of
+commit fca5519. ``make step-study`` repeats it, and the last two rows are its run on commit 311330a.
 
 .. list-table::
    :header-rows: 1
@@ -38,12 +39,29 @@ decks instead of one (the same stages and cases). ``make step-study`` repeats it
      - 0.408
      - 35.9
      - ``ARAPIPECAL_SAMPLING_STEP_NS=0.05 signoff sim signoff/arapipecal.toml pipeline --corner ff_hot``
+   * - 0.1 ns, commit 311330a
+     - 58.751
+     - 62.070
+     - 0.364
+     - 31.5
+     - ``make step-study`` on commit 311330a
+   * - 0.05 ns, commit 311330a
+     - 58.751
+     - 62.070
+     - 0.364
+     - 44.8
+     - ``make step-study`` on commit 311330a
 
 Halving the step from 0.1 ns to 0.05 ns left every bit of the 32-sample record unchanged, so the
 SNDR did not move (the limit of the study is 0.3 dB). The residues at the instants at which the
 next stage takes them differ by at most 0.037 mV in stage 1, 0.072 mV in stage 2 and 0.140 mV in
 stage 3, which is 0.02 mV referred to the input in each case. The breakpoints cost nothing in run
 time at 0.1 ns, because the 1 ns bound had already forced small steps near the clock edges.
+
+The study was repeated on commit 311330a, with the comparator hold, the CMFB replica and the
+extracted stage 1 OTA, capacitor array and comparator. Again every bit of the record was equal at
+both steps. The residues at the reads differed by at most 0.20 mV in stage 1, 0.37 mV in stage 2 and
+0.72 mV in stage 3, about 0.1 mV referred to the input in each case, or 0.03 LSB.
 
 The same ff_hot runs printed an output common-mode error of 152 mV in stage 1 at the first
 sample of the record, falling to 4 mV by the ninth. That is the slow CMFB convergence of review

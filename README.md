@@ -81,17 +81,18 @@ calibration logic rows are not built and are listed in `signoff/pending`.
 
 The pipeline bench takes its weights from forced-bit runs of each stage kind at the same corner and
 puts a breakpoint every 0.1 ns from 0.5 to 5 ns after every clock edge. Halving that step at ff_hot
-left every bit of the record unchanged (`doc/step_study.rst`); with the former 1 ns step the same
-corner read 54.3 dB. The largest code error is measured against the input sample fitted to the
+left every bit of the record unchanged, on commit 311330a as before (`doc/step_study.rst`); with the
+former 1 ns step the same corner read 54.3 dB. The largest code error is measured against the input sample fitted to the
 record, so that a dead comparator in stage 8, 9 or 10 fails it.
 
 `make mismatch` ran the whole pipeline with device mismatch at tt, seeds 1 to 3, each stage measured
 in place through its own zero, reference and forced-bit inputs in the same transient (commit
-0318470, about 36 minutes a seed). SNDR was 57.59, 57.89 and 58.14 dB, the largest code error 0.397,
-0.391 and 0.342 LSB, SFDR 64.7, 63.4 and 64.6 dB. No sample stopped in the model parameter check.
-The stages' output offsets spread from -11.3 to +10.0 mV, and seed 2's output common mode at the
-reads reached 10.8 mV, above the 10 mV that the `pipeline_common_mode` row holds without mismatch.
-These seeds ran before the CMFB replica and the comparator hold, and have not been rerun since.
+311330a, 37 minutes a seed). SNDR was 58.49, 59.35 and 58.20 dB, the largest code error 0.341,
+0.422 and 0.361 LSB, SFDR 64.5, 66.5 and 62.6 dB. No sample stopped in the model parameter check.
+The stages' output offsets spread from -13.7 to +10.9 mV. The output common mode at the reads was
+off by 13.0, 8.8 and 11.9 mV, so two seeds lie above the 10 mV that the `pipeline_common_mode` row
+holds without mismatch; no row judges the common mode under mismatch. The earlier seeds of commit
+0318470, before the CMFB replica and the comparator hold, gave 57.59 to 58.14 dB and at most 10.8 mV.
 
 `make crossings` ran the short benches outside CI at ss and ff with both supply and temperature
 ends, at sf and fs with the same four points, and at ss and ff with resistors and capacitors
@@ -106,8 +107,11 @@ lead (0.527 ns at ff, 1.89 V, -40 C against 0.5 ns), the settle bench's static e
 unit stage at ss, 1.71 V, -40 C against 1 mV), its settling error (0.083 % in the unit stage with
 the ring bus as load at the same point, against 0.1 %), the OTA gain over the swing (60.6 dB at
 ss_rc_low, 1.71 V, 85 C against 60 dB) and the bypass switch's on-resistance (285 ohm at ss, 1.71 V,
-85 C against 300 ohm). The output common mode reached at most 6.6 mV. The frontend bench has not
-been run at the crossings; it ran at tt, ss_cold and ff_hot only.
+85 C against 300 ohm). The output common mode reached at most 6.6 mV. The frontend bench ran at
+every crossing on the circuits of commit 311330a and held every row (`doc/crossings-frontend.md`).
+Stage 2 sampled at most 0.044 ns from stage 1 (fs, 1.71 V, 85 C), HD3 stayed at -74.1 dBc or below
+(stage 2 at ff, 1.71 V, 85 C), and the strobe lag reached 0.140 ns (ss, 1.71 V, 85 C), against
+0.1 ns, -65 dBc and 0.3 ns.
 
 CI (`.ci/run`, the command above) ran for 34 min 40 s on 8 cores, within its 45-minute limit but
 above the 30 minutes aimed at, and its peak memory was 16.0 GB in use (15.5 GB above the level before
