@@ -106,19 +106,20 @@ def main(cases):
     # one deck at a time, so that a run holds at most three stages' models
     for case in cases:
         figures = ngspice.finish(ngspice.start(case, case_deck(env, case), env["dir"] / "settle"))
-        names = [f"error_{case}_pct", f"residue_{case}_v", f"cm_error_{case}_mv"]
         kind, load = case.split("_")
+        # each case's figures, and the names that the rows take the worst of
+        worst = {"error_pct": f"error_{case}_pct", "cm_error_mv": f"cm_error_{case}_mv"}
+        names = [worst["error_pct"], f"residue_{case}_v", worst["cm_error_mv"]]
         if load == "next":
-            names += [f"gain_{kind}", f"dac_step_{kind}_v", f"offset_{kind}_mv", f"static_error_{kind}_mv"]
+            worst["static_error_mv"] = f"static_error_{kind}_mv"
+            names += [f"gain_{kind}", f"dac_step_{kind}_v", f"offset_{kind}_mv", worst["static_error_mv"]]
         missing = [name for name in names if name not in figures]
         if missing:
             raise ngspice.SimulationError(f"{case} printed no {missing}")
-        print(f"error_pct = {figures[names[0]]:.6g}")
-        print(f"cm_error_mv = {figures[names[2]]:.6g}")
         for name in names:
             print(f"{name} = {figures[name]:.6g}")
-        if load == "next":
-            print(f"static_error_mv = {figures[names[-1]]:.6g}")
+        for row, name in worst.items():
+            print(f"{row} = {figures[name]:.6g}")
     print(f"run_minutes = {(time.time() - began) / 60:.2f}")
 
 
