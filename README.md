@@ -119,8 +119,9 @@ the run), within 18 GB. `signoff run -j 6` takes `signoff/arapipecal.toml`, whil
 configurations run one job at a time beside it. The three pipeline runs set the wall time. The run
 ended `SIGNOFF OPEN` for `signoff/arapipecal.toml`, with every failing item in `signoff/pending`, and
 `SIGNOFF PASS` for the comparator, the stage 1 OTA, the capacitor array and the crossings
-configuration. A second clean-clone run on commit 65d820d, which changed only documents, took
-35 min 19 s with the same peak memory, verdicts and figures.
+configuration. Later clean-clone runs on commit 65d820d (documents only) and on commit 6e14a38 (the
+settle bench's figure names) took 35 min 19 s and 36 min 39 s with the same peak memory, verdicts
+and figures.
 
 ## Ports of adc_core
 
