@@ -66,3 +66,37 @@ both steps. The residues at the reads differed by at most 0.20 mV in stage 1, 0.
 The same ff_hot runs printed an output common-mode error of 152 mV in stage 1 at the first
 sample of the record, falling to 4 mV by the ninth. That is the slow CMFB convergence of review
 finding R26, and the ``pipeline_common_mode`` row now holds it.
+
+Cost of the breakpoint grid
+---------------------------
+
+A coarser grid was tried as a way to cut the pipeline bench's CPU time (review finding R53). An
+eight-period core deck (``core.core_deck``, no controls) ran three times side by side at tt on the
+circuits of commit f86ca8a, with ``ARAPIPECAL_SAMPLING_STEP_NS`` and ``ARAPIPECAL_MAX_STEP_NS``
+set as below. The machine carried other simulations at the same time, so only the ratios count.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step at the sampling instants
+     - Largest step
+     - Time points
+     - Run time (min)
+   * - 0.1 ns
+     - 1 ns
+     - 4,565
+     - 12.78
+   * - 0.2 ns
+     - 1 ns
+     - 3,253
+     - 11.51
+   * - 0.2 ns
+     - 2 ns
+     - 2,916
+     - 11.13
+
+The three runs kept 4,565, 3,253 and 2,916 time points, so the coarser grid removed 36% of the
+points but only 10 to 13% of the time. Most of the time goes to the simulator's own short steps and
+iterations at the switching events of the twelve stages, which the grid does not set. The grid
+stays at 0.1 ns and the largest step at 1 ns, since a 13% saving would not repay a new study at
+ff_hot.
