@@ -38,9 +38,32 @@ cpse_even pse_even 0 50f
 cpseb_even pseb_even 0 50f
 cswap_even swap_even 0 10f
 
+* lead_only=1 stops after the first edges that the lead is read on, for the mismatch rows
+.param lead_only=0
+vlead only 0 {lead_only}
+rlead only 0 1k
+
 .control
 save v(vdd) v(p1) v(p1e) v(p2) v(p2e) v(ps_odd) v(psb_odd) v(pse_odd) v(pa_odd) v(pab_odd) v(swap_odd)
-+ v(ps_even) v(pse_even) v(pa_even) v(swap_even) v(xodd.swapb) v(xeven.swapb)
++ v(ps_even) v(pse_even) v(pa_even) v(swap_even) v(xodd.swapb) v(xeven.swapb) v(only)
+op
+let lead_wanted = v(only) gt 0.5
+set lead_wanted = "$&lead_wanted"
+destroy all
+if $lead_wanted = 1
+  tran 50p 130n
+  meas tran fall1 when v(p1)=0.9 fall=1 td=40n
+  meas tran fall2 when v(p2)=0.9 fall=1 td=90n
+  meas tran fall1e when v(p1e)=0.9 fall=1 td=40n
+  meas tran fall2e when v(p2e)=0.9 fall=1 td=90n
+  let lead1 = (fall1 - fall1e) * 1e9
+  let lead2 = (fall2 - fall2e) * 1e9
+  let early_lead = min(lead1, lead2)
+  let early_lead_max = max(lead1, lead2)
+  echo "early_lead_ns = $&early_lead"
+  echo "early_lead_max_ns = $&early_lead_max"
+  quit
+end
 tran 50p 1000n
 
 * while rst is high each stage holds its sampling phase, whatever the clock does

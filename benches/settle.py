@@ -85,7 +85,7 @@ def case_deck(env, case):
     kind, load = case.split("_")
     lines, stages = instances(kind, load)
     ic = [f".ic v({name}.xota.cmfb)={CMFB_START}" for name in stages]
-    body = "\n".join(lines + ["", "* CMFB gates float at DC: start them near their switched steady state"] + ic + [
+    body = "\n".join(lines + ["", "* CMFB gates float at DC: start them near their switched steady state (the cmfb_startup row covers the loop from either rail)"] + ic + [
         ".save v(p2) v(vcm) v(in_ps) v(in_ns) v(b) v(op) v(on)",
         ".option klu",
         f".tran 0.5n {STOP_NS[load]}n",

@@ -65,6 +65,7 @@ proc device_size {type w l} {
 
 # a via stack between two tracks, each metal2 or metal3, on a metal4 riser
 proc riser {x low low_layer high high_layer} {
+    set x [on_grid $x]
     foreach y [list $low $high] layer [list $low_layer $high_layer] {
         if {$layer eq "m2"} {
             via23 $x $y
@@ -681,7 +682,10 @@ proc ota_s1 {} {
     foreach finger {A B A B B A B A B} {
         lappend upper [expr {$finger eq "A" ? {nfet 6 0.6 tail inp foldn} : {nfet 6 0.6 tail inn foldp}}]
     }
-    set lower {{nfet 1.2 0.6 vss vbn vbpc} {nfet 1.2 0.6 vss vbn vbn}}
+    set lower {{nfet 1.2 0.6 vss vbn vbpc}}
+    for {set i 0} {$i < 8} {incr i} {
+        lappend lower {nfet 1.2 0.6 vss vbn vbn}
+    }
     for {set i 0} {$i < 20} {incr i} {
         lappend lower {nfet 1.2 0.6 vss vbn tail}
     }
@@ -695,7 +699,11 @@ proc ota_s1 {} {
     }]
 
     # fold sources interdigitated with their bias mirrors outside, cascodes below
-    set upper {{pfet 27 0.75 vdd ib vbnc} {pfet 27 0.75 vdd ib vbref} {pfet 27 0.75 vdd ib vbn} {pfet 27 0.75 vdd ib ib}}
+    set upper {{pfet 27 0.75 vdd ib vbnc} {pfet 27 0.75 vdd ib vbref} {pfet 27 0.75 vdd ib vbref}}
+    for {set i 0} {$i < 8} {incr i} {
+        lappend upper {pfet 27 0.75 vdd ib vbn}
+    }
+    lappend upper {pfet 27 0.75 vdd ib ib}
     for {set i 0} {$i < 20} {incr i} {
         lappend upper {pfet 27 0.75 vdd ib foldn} {pfet 27 0.75 vdd ib foldp}
     }
@@ -718,7 +726,7 @@ proc ota_s1 {} {
     for {set i 0} {$i < 10} {incr i} {
         lappend upper {nfet 3.2 0.6 sinkn vbnc outn} {nfet 3.2 0.6 sinkp vbnc outp}
     }
-    set lower {{nfet 6 1.2 vss vbref vbref}}
+    set lower {{nfet 6 1.2 vss vbref vbref} {nfet 6 1.2 vss vbref vbref}}
     for {set i 0} {$i < 10} {incr i} {
         lappend lower {nfet 6 1.2 vss cmfb sinkn} {nfet 6 1.2 vss cmfb sinkp}
     }
@@ -744,6 +752,19 @@ proc ota_s1 {} {
         below vbref left below vss left below vss right
     }]
 
+    # clock-loss detector and cmfb preset, one of each on the centre line
+    set upper {{pfet 1 1.8 vdd ib lost} {pfet 1 1.5 vdd lost vdd} {pfet 2 0.15 vdd lost lostb}
+        {pfet 1 0.15 vdd lostb preset}}
+    set lower {{nfet 0.5 0.8 vss lost lostb} {nfet 0.5 0.15 vss pha lost} {nfet 0.5 0.15 vss lostb preset}
+        {nfet 0.5 0.16 vbref preset cmfb}}
+    lappend blocks [list ota_s1_preset $upper $lower {
+        above {vdd lost lostb preset}
+        gates {ib pha lost lostb preset}
+        below {vss lost lostb preset vbref cmfb}
+    } {nfet 0.5 0.16 bottom} {
+        gates ib left gates pha left below vbref left below cmfb left above vdd left below vss left
+    }]
+
     # draw the blocks, stacked downwards with 3 um between them
     load ota_s1 -silent
     box values 0 0 0 0
@@ -755,6 +776,7 @@ proc ota_s1 {} {
         if {$name eq "ota_s1_switch"} {
             set upper [concat $upper {{pfet 1.2 0.16 vdd phs phsb}} [apply $mirror $upper $twin]]
             set lower [concat $lower {{nfet 0.6 0.16 vss phs phsb}} [apply $mirror $lower $twin]]
+        } elseif {$name eq "ota_s1_preset"} {
         } else {
             set upper [concat $upper [apply $mirror $upper $twin]]
             set lower [concat $lower [apply $mirror $lower $twin]]

@@ -56,6 +56,9 @@ xsa obp obn ringp ringn oap oan ba p1 p1e p2 p2e ringpar vss rst swa
 xsb oap oan vcm vcm obp obn bb p2 p2e p1 p1e ringpar vss rst swb
 + vss zerob refb frcb fvalb ibb vcm vrefp vrefn vdd vss stage_unit
 
+* stage 10 drives only its comparator: a 10 fF differential mim keeps its OTA's phase margin
+xcld10 o10p o10n sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 MF=1 m=1
+
 * wire load estimates
 cw_ringp ringp vss 60f
 cw_ringn ringn vss 60f

@@ -88,12 +88,12 @@ C {devices/lab_pin.sym} 1320 230 0 1 {name=l49 lab=control}
 C {devices/lab_pin.sym} 1280 260 0 0 {name=l50 lab=boost}
 C {devices/lab_pin.sym} 1320 290 0 1 {name=l51 lab=boostbottom}
 C {devices/lab_pin.sym} 1320 260 0 1 {name=l52 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 260 0 0 {name=Mprotect W=4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 260 0 0 {name=Mprotect W=9 L=0.35 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1580 230 0 1 {name=l53 lab=boost}
 C {devices/lab_pin.sym} 1540 260 0 0 {name=l54 lab=vdd}
 C {devices/lab_pin.sym} 1580 290 0 1 {name=l55 lab=pulldown}
 C {devices/lab_pin.sym} 1580 260 0 1 {name=l56 lab=vss}
-T {gate discharge cascode: low vt lifts its source, keeping drain-source under 1.95 V at turn-off} 1500 310 0 0 0.2 0.2 {}
+T {gate discharge cascode: low vt lifts its source, keeping drain-source under 1.95 V at turn-off; L = 0.35 um, since that peak recurs every cycle} 1500 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1820 260 0 0 {name=Mdischarge W=0.42 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1840 230 0 1 {name=l57 lab=pulldown}
 C {devices/lab_pin.sym} 1800 260 0 0 {name=l58 lab=phib}

@@ -53,54 +53,54 @@ C {devices/lab_pin.sym} 1840 -30 0 1 {name=l29 lab=gate1_mid}
 C {devices/lab_pin.sym} 1800 0 0 0 {name=l30 lab=hold1}
 C {devices/lab_pin.sym} 1840 30 0 1 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 1840 0 0 1 {name=l32 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=Mdelay1_1p W=0.84 L=0.4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=Mdelay1_1p W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 290 0 1 {name=l33 lab=delay1_1}
 C {devices/lab_pin.sym} -20 260 0 0 {name=l34 lab=start1}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l35 lab=vdd}
 C {devices/lab_pin.sym} 20 260 0 1 {name=l36 lab=vdd}
-T {delay to early tap: long L sets non-overlap} -60 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 260 0 0 {name=Mdelay1_1n W=0.42 L=0.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {delay to early tap: minimum devices, since the wire load and the lead stages already give the non-overlap} -60 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 260 0 0 {name=Mdelay1_1n W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 230 0 1 {name=l37 lab=delay1_1}
 C {devices/lab_pin.sym} 240 260 0 0 {name=l38 lab=start1}
 C {devices/lab_pin.sym} 280 290 0 1 {name=l39 lab=vss}
 C {devices/lab_pin.sym} 280 260 0 1 {name=l40 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 520 260 0 0 {name=Mdelay1_2p W=0.84 L=0.4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 520 260 0 0 {name=Mdelay1_2p W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 290 0 1 {name=l41 lab=delay1_2}
 C {devices/lab_pin.sym} 500 260 0 0 {name=l42 lab=delay1_1}
 C {devices/lab_pin.sym} 540 230 0 1 {name=l43 lab=vdd}
 C {devices/lab_pin.sym} 540 260 0 1 {name=l44 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 780 260 0 0 {name=Mdelay1_2n W=0.42 L=0.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 780 260 0 0 {name=Mdelay1_2n W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 800 230 0 1 {name=l45 lab=delay1_2}
 C {devices/lab_pin.sym} 760 260 0 0 {name=l46 lab=delay1_1}
 C {devices/lab_pin.sym} 800 290 0 1 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 800 260 0 1 {name=l48 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 260 0 0 {name=Mdelay1_3p W=0.84 L=0.4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 260 0 0 {name=Mdelay1_3p W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 290 0 1 {name=l49 lab=delay1_3}
 C {devices/lab_pin.sym} 1020 260 0 0 {name=l50 lab=delay1_2}
 C {devices/lab_pin.sym} 1060 230 0 1 {name=l51 lab=vdd}
 C {devices/lab_pin.sym} 1060 260 0 1 {name=l52 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 260 0 0 {name=Mdelay1_3n W=0.42 L=0.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 260 0 0 {name=Mdelay1_3n W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 230 0 1 {name=l53 lab=delay1_3}
 C {devices/lab_pin.sym} 1280 260 0 0 {name=l54 lab=delay1_2}
 C {devices/lab_pin.sym} 1320 290 0 1 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 1320 260 0 1 {name=l56 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 260 0 0 {name=Mdelay1_4p W=0.84 L=0.73 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 260 0 0 {name=Mdelay1_4p W=5 L=0.63 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 290 0 1 {name=l57 lab=delay1_4}
 C {devices/lab_pin.sym} 1540 260 0 0 {name=l58 lab=delay1_3}
 C {devices/lab_pin.sym} 1580 230 0 1 {name=l59 lab=vdd}
 C {devices/lab_pin.sym} 1580 260 0 1 {name=l60 lab=vdd}
-T {early to late tap: L = 0.73 um puts the lead 5 % inside 0.5 ns at ff, 1.89 V, -40 C and 5 % inside 1 ns at ss, 1.71 V, 85 C} 1500 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1820 260 0 0 {name=Mdelay1_4n W=0.42 L=0.73 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {early to late tap: wide stages, whose slow input edge spreads the lead least (1.58 from ff, 1.89 V, -40 C to ss, 1.71 V, 85 C); L = 0.63 um puts it 12 % inside 0.5 ns and 1 ns there} 1500 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1820 260 0 0 {name=Mdelay1_4n W=2.5 L=0.63 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1840 230 0 1 {name=l61 lab=delay1_4}
 C {devices/lab_pin.sym} 1800 260 0 0 {name=l62 lab=delay1_3}
 C {devices/lab_pin.sym} 1840 290 0 1 {name=l63 lab=vss}
 C {devices/lab_pin.sym} 1840 260 0 1 {name=l64 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 520 0 0 {name=Mdelay1_5p W=0.84 L=0.73 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 520 0 0 {name=Mdelay1_5p W=5 L=0.63 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 550 0 1 {name=l65 lab=delay1_5}
 C {devices/lab_pin.sym} -20 520 0 0 {name=l66 lab=delay1_4}
 C {devices/lab_pin.sym} 20 490 0 1 {name=l67 lab=vdd}
 C {devices/lab_pin.sym} 20 520 0 1 {name=l68 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 260 520 0 0 {name=Mdelay1_5n W=0.42 L=0.73 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 260 520 0 0 {name=Mdelay1_5n W=2.5 L=0.63 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 490 0 1 {name=l69 lab=delay1_5}
 C {devices/lab_pin.sym} 240 520 0 0 {name=l70 lab=delay1_4}
 C {devices/lab_pin.sym} 280 550 0 1 {name=l71 lab=vss}
@@ -198,52 +198,52 @@ C {devices/lab_pin.sym} 800 1010 0 1 {name=l141 lab=gate2_mid}
 C {devices/lab_pin.sym} 760 1040 0 0 {name=l142 lab=hold2}
 C {devices/lab_pin.sym} 800 1070 0 1 {name=l143 lab=vss}
 C {devices/lab_pin.sym} 800 1040 0 1 {name=l144 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 1040 0 0 {name=Mdelay2_1p W=0.84 L=0.4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 1040 0 0 {name=Mdelay2_1p W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 1070 0 1 {name=l145 lab=delay2_1}
 C {devices/lab_pin.sym} 1020 1040 0 0 {name=l146 lab=start2}
 C {devices/lab_pin.sym} 1060 1010 0 1 {name=l147 lab=vdd}
 C {devices/lab_pin.sym} 1060 1040 0 1 {name=l148 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 1040 0 0 {name=Mdelay2_1n W=0.42 L=0.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 1040 0 0 {name=Mdelay2_1n W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 1010 0 1 {name=l149 lab=delay2_1}
 C {devices/lab_pin.sym} 1280 1040 0 0 {name=l150 lab=start2}
 C {devices/lab_pin.sym} 1320 1070 0 1 {name=l151 lab=vss}
 C {devices/lab_pin.sym} 1320 1040 0 1 {name=l152 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 1040 0 0 {name=Mdelay2_2p W=0.84 L=0.4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 1040 0 0 {name=Mdelay2_2p W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 1070 0 1 {name=l153 lab=delay2_2}
 C {devices/lab_pin.sym} 1540 1040 0 0 {name=l154 lab=delay2_1}
 C {devices/lab_pin.sym} 1580 1010 0 1 {name=l155 lab=vdd}
 C {devices/lab_pin.sym} 1580 1040 0 1 {name=l156 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1820 1040 0 0 {name=Mdelay2_2n W=0.42 L=0.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1820 1040 0 0 {name=Mdelay2_2n W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1840 1010 0 1 {name=l157 lab=delay2_2}
 C {devices/lab_pin.sym} 1800 1040 0 0 {name=l158 lab=delay2_1}
 C {devices/lab_pin.sym} 1840 1070 0 1 {name=l159 lab=vss}
 C {devices/lab_pin.sym} 1840 1040 0 1 {name=l160 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1300 0 0 {name=Mdelay2_3p W=0.84 L=0.4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1300 0 0 {name=Mdelay2_3p W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1330 0 1 {name=l161 lab=delay2_3}
 C {devices/lab_pin.sym} -20 1300 0 0 {name=l162 lab=delay2_2}
 C {devices/lab_pin.sym} 20 1270 0 1 {name=l163 lab=vdd}
 C {devices/lab_pin.sym} 20 1300 0 1 {name=l164 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 260 1300 0 0 {name=Mdelay2_3n W=0.42 L=0.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 260 1300 0 0 {name=Mdelay2_3n W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 1270 0 1 {name=l165 lab=delay2_3}
 C {devices/lab_pin.sym} 240 1300 0 0 {name=l166 lab=delay2_2}
 C {devices/lab_pin.sym} 280 1330 0 1 {name=l167 lab=vss}
 C {devices/lab_pin.sym} 280 1300 0 1 {name=l168 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 520 1300 0 0 {name=Mdelay2_4p W=0.84 L=0.73 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 520 1300 0 0 {name=Mdelay2_4p W=5 L=0.63 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 1330 0 1 {name=l169 lab=delay2_4}
 C {devices/lab_pin.sym} 500 1300 0 0 {name=l170 lab=delay2_3}
 C {devices/lab_pin.sym} 540 1270 0 1 {name=l171 lab=vdd}
 C {devices/lab_pin.sym} 540 1300 0 1 {name=l172 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 780 1300 0 0 {name=Mdelay2_4n W=0.42 L=0.73 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 780 1300 0 0 {name=Mdelay2_4n W=2.5 L=0.63 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 800 1270 0 1 {name=l173 lab=delay2_4}
 C {devices/lab_pin.sym} 760 1300 0 0 {name=l174 lab=delay2_3}
 C {devices/lab_pin.sym} 800 1330 0 1 {name=l175 lab=vss}
 C {devices/lab_pin.sym} 800 1300 0 1 {name=l176 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 1300 0 0 {name=Mdelay2_5p W=0.84 L=0.73 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 1300 0 0 {name=Mdelay2_5p W=5 L=0.63 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 1330 0 1 {name=l177 lab=delay2_5}
 C {devices/lab_pin.sym} 1020 1300 0 0 {name=l178 lab=delay2_4}
 C {devices/lab_pin.sym} 1060 1270 0 1 {name=l179 lab=vdd}
 C {devices/lab_pin.sym} 1060 1300 0 1 {name=l180 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 1300 0 0 {name=Mdelay2_5n W=0.42 L=0.73 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 1300 0 0 {name=Mdelay2_5n W=2.5 L=0.63 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 1270 0 1 {name=l181 lab=delay2_5}
 C {devices/lab_pin.sym} 1280 1300 0 0 {name=l182 lab=delay2_4}
 C {devices/lab_pin.sym} 1320 1330 0 1 {name=l183 lab=vss}
@@ -318,3 +318,82 @@ C {devices/lab_pin.sym} 800 1790 0 1 {name=l237 lab=hold1}
 C {devices/lab_pin.sym} 760 1820 0 0 {name=l238 lab=p2}
 C {devices/lab_pin.sym} 800 1850 0 1 {name=l239 lab=vss}
 C {devices/lab_pin.sym} 800 1820 0 1 {name=l240 lab=vss}
+C {devices/capa.sym} 0 2400 0 0 {name=Cwire_clkb m=1 value=10f}
+C {devices/lab_pin.sym} 0 2370 0 1 {name=lw_clkba lab=clkb}
+C {devices/lab_pin.sym} 0 2430 0 1 {name=lw_clkbb lab=vss}
+C {devices/capa.sym} 200 2400 0 0 {name=Cwire_clkt m=1 value=6.5f}
+C {devices/lab_pin.sym} 200 2370 0 1 {name=lw_clkta lab=clkt}
+C {devices/lab_pin.sym} 200 2430 0 1 {name=lw_clktb lab=vss}
+C {devices/capa.sym} 400 2400 0 0 {name=Cwire_delay1_1 m=1 value=3f}
+C {devices/lab_pin.sym} 400 2370 0 1 {name=lw_delay1_1a lab=delay1_1}
+C {devices/lab_pin.sym} 400 2430 0 1 {name=lw_delay1_1b lab=vss}
+C {devices/capa.sym} 600 2400 0 0 {name=Cwire_delay1_2 m=1 value=3f}
+C {devices/lab_pin.sym} 600 2370 0 1 {name=lw_delay1_2a lab=delay1_2}
+C {devices/lab_pin.sym} 600 2430 0 1 {name=lw_delay1_2b lab=vss}
+C {devices/capa.sym} 800 2400 0 0 {name=Cwire_delay1_3 m=1 value=16.5f}
+C {devices/lab_pin.sym} 800 2370 0 1 {name=lw_delay1_3a lab=delay1_3}
+C {devices/lab_pin.sym} 800 2430 0 1 {name=lw_delay1_3b lab=vss}
+C {devices/capa.sym} 1000 2400 0 0 {name=Cwire_delay1_4 m=1 value=19f}
+C {devices/lab_pin.sym} 1000 2370 0 1 {name=lw_delay1_4a lab=delay1_4}
+C {devices/lab_pin.sym} 1000 2430 0 1 {name=lw_delay1_4b lab=vss}
+C {devices/capa.sym} 1200 2400 0 0 {name=Cwire_delay1_5 m=1 value=20f}
+C {devices/lab_pin.sym} 1200 2370 0 1 {name=lw_delay1_5a lab=delay1_5}
+C {devices/lab_pin.sym} 1200 2430 0 1 {name=lw_delay1_5b lab=vss}
+C {devices/capa.sym} 1400 2400 0 0 {name=Cwire_delay2_1 m=1 value=3f}
+C {devices/lab_pin.sym} 1400 2370 0 1 {name=lw_delay2_1a lab=delay2_1}
+C {devices/lab_pin.sym} 1400 2430 0 1 {name=lw_delay2_1b lab=vss}
+C {devices/capa.sym} 0 2600 0 0 {name=Cwire_delay2_2 m=1 value=3f}
+C {devices/lab_pin.sym} 0 2570 0 1 {name=lw_delay2_2a lab=delay2_2}
+C {devices/lab_pin.sym} 0 2630 0 1 {name=lw_delay2_2b lab=vss}
+C {devices/capa.sym} 200 2600 0 0 {name=Cwire_delay2_3 m=1 value=16.5f}
+C {devices/lab_pin.sym} 200 2570 0 1 {name=lw_delay2_3a lab=delay2_3}
+C {devices/lab_pin.sym} 200 2630 0 1 {name=lw_delay2_3b lab=vss}
+C {devices/capa.sym} 400 2600 0 0 {name=Cwire_delay2_4 m=1 value=19f}
+C {devices/lab_pin.sym} 400 2570 0 1 {name=lw_delay2_4a lab=delay2_4}
+C {devices/lab_pin.sym} 400 2630 0 1 {name=lw_delay2_4b lab=vss}
+C {devices/capa.sym} 600 2600 0 0 {name=Cwire_delay2_5 m=1 value=20f}
+C {devices/lab_pin.sym} 600 2570 0 1 {name=lw_delay2_5a lab=delay2_5}
+C {devices/lab_pin.sym} 600 2630 0 1 {name=lw_delay2_5b lab=vss}
+C {devices/capa.sym} 800 2600 0 0 {name=Cwire_early1_mid m=1 value=5f}
+C {devices/lab_pin.sym} 800 2570 0 1 {name=lw_early1_mida lab=early1_mid}
+C {devices/lab_pin.sym} 800 2630 0 1 {name=lw_early1_midb lab=vss}
+C {devices/capa.sym} 1000 2600 0 0 {name=Cwire_early2_mid m=1 value=5f}
+C {devices/lab_pin.sym} 1000 2570 0 1 {name=lw_early2_mida lab=early2_mid}
+C {devices/lab_pin.sym} 1000 2630 0 1 {name=lw_early2_midb lab=vss}
+C {devices/capa.sym} 1200 2600 0 0 {name=Cwire_earlyb1 m=1 value=23f}
+C {devices/lab_pin.sym} 1200 2570 0 1 {name=lw_earlyb1a lab=earlyb1}
+C {devices/lab_pin.sym} 1200 2630 0 1 {name=lw_earlyb1b lab=vss}
+C {devices/capa.sym} 1400 2600 0 0 {name=Cwire_earlyb2 m=1 value=23f}
+C {devices/lab_pin.sym} 1400 2570 0 1 {name=lw_earlyb2a lab=earlyb2}
+C {devices/lab_pin.sym} 1400 2630 0 1 {name=lw_earlyb2b lab=vss}
+C {devices/capa.sym} 0 2800 0 0 {name=Cwire_gate1_mid m=1 value=2.5f}
+C {devices/lab_pin.sym} 0 2770 0 1 {name=lw_gate1_mida lab=gate1_mid}
+C {devices/lab_pin.sym} 0 2830 0 1 {name=lw_gate1_midb lab=vss}
+C {devices/capa.sym} 200 2800 0 0 {name=Cwire_gate2_mid m=1 value=2.5f}
+C {devices/lab_pin.sym} 200 2770 0 1 {name=lw_gate2_mida lab=gate2_mid}
+C {devices/lab_pin.sym} 200 2830 0 1 {name=lw_gate2_midb lab=vss}
+C {devices/capa.sym} 400 2800 0 0 {name=Cwire_hold1 m=1 value=4.5f}
+C {devices/lab_pin.sym} 400 2770 0 1 {name=lw_hold1a lab=hold1}
+C {devices/lab_pin.sym} 400 2830 0 1 {name=lw_hold1b lab=vss}
+C {devices/capa.sym} 600 2800 0 0 {name=Cwire_hold2 m=1 value=4.5f}
+C {devices/lab_pin.sym} 600 2770 0 1 {name=lw_hold2a lab=hold2}
+C {devices/lab_pin.sym} 600 2830 0 1 {name=lw_hold2b lab=vss}
+C {devices/capa.sym} 800 2800 0 0 {name=Cwire_late1_mid m=1 value=5f}
+C {devices/lab_pin.sym} 800 2770 0 1 {name=lw_late1_mida lab=late1_mid}
+C {devices/lab_pin.sym} 800 2830 0 1 {name=lw_late1_midb lab=vss}
+C {devices/capa.sym} 1000 2800 0 0 {name=Cwire_late2_mid m=1 value=5f}
+C {devices/lab_pin.sym} 1000 2770 0 1 {name=lw_late2_mida lab=late2_mid}
+C {devices/lab_pin.sym} 1000 2830 0 1 {name=lw_late2_midb lab=vss}
+C {devices/capa.sym} 1200 2800 0 0 {name=Cwire_phaseb1 m=1 value=23f}
+C {devices/lab_pin.sym} 1200 2770 0 1 {name=lw_phaseb1a lab=phaseb1}
+C {devices/lab_pin.sym} 1200 2830 0 1 {name=lw_phaseb1b lab=vss}
+C {devices/capa.sym} 1400 2800 0 0 {name=Cwire_phaseb2 m=1 value=23f}
+C {devices/lab_pin.sym} 1400 2770 0 1 {name=lw_phaseb2a lab=phaseb2}
+C {devices/lab_pin.sym} 1400 2830 0 1 {name=lw_phaseb2b lab=vss}
+C {devices/capa.sym} 0 3000 0 0 {name=Cwire_start1 m=1 value=5.5f}
+C {devices/lab_pin.sym} 0 2970 0 1 {name=lw_start1a lab=start1}
+C {devices/lab_pin.sym} 0 3030 0 1 {name=lw_start1b lab=vss}
+C {devices/capa.sym} 200 3000 0 0 {name=Cwire_start2 m=1 value=5.5f}
+C {devices/lab_pin.sym} 200 2970 0 1 {name=lw_start2a lab=start2}
+C {devices/lab_pin.sym} 200 3030 0 1 {name=lw_start2b lab=vss}
+T {wire estimates: 1.28 fF for each um of device width on the net, the drawn comparator's average over its signal nets} -60 3200 0 0 0.2 0.2 {}

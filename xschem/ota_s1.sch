@@ -10,13 +10,13 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=ib}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=ib}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
 T {ib diode, 10 uA, two fold-source fingers} -60 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MPBN W=54 L=0.75 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MPBN W=432 L=0.75 nf=16 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l6 lab=ib}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l7 lab=vbn}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l8 lab=vdd}
-T {bias mirrors, 10 uA a branch, fold-source fingers} 340 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MPBR W=54 L=0.75 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+T {bias mirrors, fold-source fingers: 80 uA into the tail reference, 20 uA into the cmfb reference, 10 uA elsewhere} 340 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MPBR W=108 L=0.75 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -30 0 1 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l10 lab=ib}
 C {devices/lab_pin.sym} 820 30 0 1 {name=l11 lab=vbref}
@@ -26,18 +26,18 @@ C {devices/lab_pin.sym} 1220 -30 0 1 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l14 lab=ib}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l15 lab=vbnc}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l16 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MNBN W=2.4 L=0.6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MNBN W=19.2 L=0.6 nf=16 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -30 0 1 {name=l17 lab=vbn}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l18 lab=vbn}
 C {devices/lab_pin.sym} 1620 30 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 1620 0 0 1 {name=l20 lab=vss}
-T {tail reference, one tail finger} 1540 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=MNBR W=12 L=1.2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+T {tail reference: sixteen tail fingers at 80 uA, since its mismatch moves the tail and so the output common mode} 1540 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=MNBR W=24 L=1.2 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -30 0 1 {name=l21 lab=vbref}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l22 lab=vbref}
 C {devices/lab_pin.sym} 2020 30 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 2020 0 0 1 {name=l24 lab=vss}
-T {cmfb reference, sink finger density} 1940 50 0 0 0.2 0.2 {}
+T {cmfb reference, sink finger density, four fingers for its mismatch} 1940 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MNBP W=2.4 L=0.6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l25 lab=vbpc}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l26 lab=vbn}
@@ -195,3 +195,47 @@ C {devices/ipin.sym} -400 600 0 0 {name=p7 lab=pha}
 C {devices/iopin.sym} -400 700 0 0 {name=p8 lab=ib}
 C {devices/iopin.sym} -400 800 0 0 {name=p9 lab=vdd}
 C {devices/iopin.sym} -400 900 0 0 {name=p10 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2900 0 0 {name=MPLOST W=1 L=1.8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2870 0 1 {name=lk1 lab=vdd}
+C {devices/lab_pin.sym} -20 2900 0 0 {name=lk2 lab=ib}
+C {devices/lab_pin.sym} 20 2930 0 1 {name=lk3 lab=lost}
+C {devices/lab_pin.sym} 20 2900 0 1 {name=lk4 lab=vdd}
+T {clock-loss detector: about 0.08 uA from the bias charges lost, and every amplify phase clears it; lost reaches the next inverter's threshold only after about 0.3 us without pha, twice a phase swap's longest gap} -60 2950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2900 0 0 {name=MNLOST W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 2870 0 1 {name=lk5 lab=lost}
+C {devices/lab_pin.sym} 380 2900 0 0 {name=lk6 lab=pha}
+C {devices/lab_pin.sym} 420 2930 0 1 {name=lk7 lab=vss}
+C {devices/lab_pin.sym} 420 2900 0 1 {name=lk8 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 800 2900 0 0 {name=MPLOSTC W=1 L=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 2870 0 1 {name=lk9 lab=vdd}
+C {devices/lab_pin.sym} 780 2900 0 0 {name=lk10 lab=lost}
+C {devices/lab_pin.sym} 820 2930 0 1 {name=lk10a lab=vdd}
+C {devices/lab_pin.sym} 820 2900 0 1 {name=lk10b lab=vdd}
+T {gate capacitor to vdd: inverted over the whole range of lost} 740 2950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 2900 0 0 {name=MPLOSTI W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 2870 0 1 {name=lk11 lab=vdd}
+C {devices/lab_pin.sym} 1180 2900 0 0 {name=lk12 lab=lost}
+C {devices/lab_pin.sym} 1220 2930 0 1 {name=lk13 lab=lostb}
+C {devices/lab_pin.sym} 1220 2900 0 1 {name=lk14 lab=vdd}
+T {inverter with a high threshold: strong pmos, long weak nmos} 1140 2950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 2900 0 0 {name=MNLOSTI W=0.5 L=0.8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 2870 0 1 {name=lk15 lab=lostb}
+C {devices/lab_pin.sym} 1580 2900 0 0 {name=lk16 lab=lost}
+C {devices/lab_pin.sym} 1620 2930 0 1 {name=lk17 lab=vss}
+C {devices/lab_pin.sym} 1620 2900 0 1 {name=lk18 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3200 0 0 {name=MPPRESET W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 3170 0 1 {name=lk19 lab=vdd}
+C {devices/lab_pin.sym} -20 3200 0 0 {name=lk20 lab=lostb}
+C {devices/lab_pin.sym} 20 3230 0 1 {name=lk21 lab=preset}
+C {devices/lab_pin.sym} 20 3200 0 1 {name=lk22 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 400 3200 0 0 {name=MNPRESET W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 3170 0 1 {name=lk23 lab=preset}
+C {devices/lab_pin.sym} 380 3200 0 0 {name=lk24 lab=lostb}
+C {devices/lab_pin.sym} 420 3230 0 1 {name=lk25 lab=vss}
+C {devices/lab_pin.sym} 420 3200 0 1 {name=lk26 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 3200 0 0 {name=MNPRESETS W=0.5 L=0.16 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 820 3170 0 1 {name=lk27 lab=cmfb}
+C {devices/lab_pin.sym} 780 3200 0 0 {name=lk28 lab=preset}
+C {devices/lab_pin.sym} 820 3230 0 1 {name=lk29 lab=vbref}
+C {devices/lab_pin.sym} 820 3200 0 1 {name=lk30 lab=vss}
+T {cmfb preset: while the clock is lost (rst or a stopped clock) the cmfb gate sits at the reference diode's level, so the loop starts settled} 740 3250 0 0 0.2 0.2 {}
