@@ -2,7 +2,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists layout layout-png test signoff check tt clean crossings crossings-locked crossings-sf-fs crossings-rc crossings-doc mismatch step-study
+.PHONY: all netlists layout layout-png test signoff check tt clean jobs crossings crossings-locked crossings-sf-fs crossings-rc crossings-doc mismatch step-study
 
 all: netlists
 
@@ -20,14 +20,27 @@ layout:
 
 MAIN_CONFIG := signoff/arapipecal.toml
 SHORT_CONFIGS := $(filter-out %.limits.toml $(MAIN_CONFIG),$(wildcard signoff/*.toml))
-# signoff counts a command bench as one job, though the tt pipeline run also runs the removal core
-# for its first 16 minutes. Six jobs hold three pipeline runs, the removal core, three settle or
-# frontend decks and one short run of the other configurations: eight ngspice processes on eight
-# cores, about 16 GB.
-JOBS ?= 6
+# Job plan, from the cores that the machine has: JOBS = nproc - 2, at least 1 and at most 5.
+# signoff counts a command bench as one job, though the pipeline bench runs a whole core (3.1 GB)
+# with one stage deck (0.5 GB) beside it, and at tt the removal core (3.1 GB) as well. The short
+# configurations run one deck (0.5 GB) beside the main run. The most that can run at once:
+#   8 cores, 5 jobs: three pipeline corners 3 x 3.6 = 10.8 GB, the tt removal core 3.1 GB, the
+#     model bench 1.5 GB and a settle deck 1.1 GB (or two model corners, 3.0 GB), one short deck
+#     0.5 GB: at most 17.4 GB
+#   4 cores, 2 jobs: two pipeline corners 7.2 GB, the removal core 3.1 GB, one short deck 0.5 GB:
+#     10.8 GB
+#   2 cores, 1 job: one pipeline corner 3.6 GB, the removal core 3.1 GB, one short deck 0.5 GB:
+#     7.2 GB
+# Every bench run is one ngspice thread, so the CPU-minutes of all runs over the cores bound CI's
+# wall time; .ci/run prints that sum.
+CORES := $(shell nproc 2>/dev/null || echo 2)
+JOBS ?= $(shell n=$$(( $(CORES) - 2 )); [ $$n -lt 1 ] && n=1; [ $$n -gt 5 ] && n=5; echo $$n)
 
 test:
 	python3 -m pytest -q tests
+
+jobs:
+	@echo "$(CORES) cores, $(JOBS) signoff jobs"
 
 # doc/*_layout.png are written here from the drawn cells
 PYTHON_EXE ?= python3
@@ -49,7 +62,7 @@ signoff: netlists layout
 
 check: netlists test signoff
 
-tt: netlists
+tt: netlists layout
 	signoff sim signoff/arapipecal.toml pipeline --corner tt
 
 clean:
@@ -85,8 +98,8 @@ crossings-doc:
 crossings: crossings-locked crossings-sf-fs crossings-rc
 	$(MAKE) crossings-doc
 
-mismatch: netlists
+mismatch: netlists layout
 	signoff sim benches/mismatch.toml pipeline_in_place --corner tt --samples 3 -j 3 --out build/signoff/mismatch
 
-step-study: netlists
+step-study: netlists layout
 	for step in 0.1 0.05; do ARAPIPECAL_SAMPLING_STEP_NS=$$step signoff sim signoff/arapipecal.toml pipeline --corner ff_hot -j 1 --out build/signoff/step-$$step & done; wait

@@ -7,8 +7,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
 from arapipecal import measure  # noqa: E402
 
-SIGNAL_BIN = 31
-SAMPLES = 64
+SIGNAL_BIN = 23
+SAMPLES = 48
 SAMPLE_RATE = 10e6
 
 
@@ -18,8 +18,11 @@ def held_samples(log):
         match = re.match(r"held\s+(\d+)\s+(\S+)\s+(\S+)\s*$", line)
         if match:
             index = int(match.group(1))
-            first[index] = float(match.group(2))
-            second[index] = float(match.group(3))
+            try:
+                first[index] = float(match.group(2))
+                second[index] = float(match.group(3))
+            except ValueError:
+                raise measure.MeasureError(f"unreadable held sample: {line}") from None
     if sorted(first) != list(range(SAMPLES)):
         raise measure.MeasureError(f"the log holds {len(first)} of {SAMPLES} samples")
     return [first[k] for k in range(SAMPLES)], [second[k] for k in range(SAMPLES)]

@@ -1,7 +1,8 @@
 arapipecal front end: stage 1 and stage 2 in bypass sample one input
 .include $ROOT/spice/stage.spice
 
-.param fin=4.84375meg amp=0.29 shift=0 halve=0
+* 23 cycles in 48 samples
+.param fin=4.791666667meg amp=0.29 shift=0 halve=0 grid=600n
 
 * supplies and references
 vsup vdd 0 {vdd}
@@ -24,22 +25,24 @@ cwire2 p2 0 130f
 cwire2e p2e 0 130f
 xbias vdd 0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12 bias
 
-* Corners every 0.1 ns from 0.5 to 5 ns after each falling clock edge hold the step small
-* at both top-plate openings and at stage 1's strobe. halve=1 interleaves a second set,
-* which halves that step.
+* Corners every 0.2 ns from 0.5 to 5.1 ns after each falling clock edge of the recorded periods
+* hold the step small at both top-plate openings and at stage 1's strobe; grid sets their
+* start. halve=1 interleaves a second set, which halves that step.
 vbreak1 break1 0 pwl(
-+ 0 0 60.5n 0 60.6n 1m 60.7n 0 60.8n 1m 60.9n 0 61.0n 1m 61.1n 0 61.2n 1m 61.3n 0 61.4n 1m
-+ 61.5n 0 61.6n 1m 61.7n 0 61.8n 1m 61.9n 0 62.0n 1m 62.1n 0 62.2n 1m 62.3n 0 62.4n 1m
-+ 62.5n 0 62.6n 1m 62.7n 0 62.8n 1m 62.9n 0 63.0n 1m 63.1n 0 63.2n 1m 63.3n 0 63.4n 1m
-+ 63.5n 0 63.6n 1m 63.7n 0 63.8n 1m 63.9n 0 64.0n 1m 64.1n 0 64.2n 1m 64.3n 0 64.4n 1m
-+ 64.5n 0 64.6n 1m 64.7n 0 64.8n 1m 64.9n 0 65.0n 1m 100n 0 r=0)
++ 0 0
++ 60.5n 0 60.7n 1m 60.9n 0 61.1n 1m 61.3n 0 61.5n 1m
++ 61.7n 0 61.9n 1m 62.1n 0 62.3n 1m 62.5n 0 62.7n 1m
++ 62.9n 0 63.1n 1m 63.3n 0 63.5n 1m 63.7n 0 63.9n 1m
++ 64.1n 0 64.3n 1m 64.5n 0 64.7n 1m 64.9n 0 65.1n 1m
++ 100n 0 r=0 td={grid})
 rbreak1 break1 0 1k
 vbreak2 break2 0 pwl(
-+ 0 0 60.5n 0 60.6n 1m 60.7n 0 60.8n 1m 60.9n 0 61.0n 1m 61.1n 0 61.2n 1m 61.3n 0 61.4n 1m
-+ 61.5n 0 61.6n 1m 61.7n 0 61.8n 1m 61.9n 0 62.0n 1m 62.1n 0 62.2n 1m 62.3n 0 62.4n 1m
-+ 62.5n 0 62.6n 1m 62.7n 0 62.8n 1m 62.9n 0 63.0n 1m 63.1n 0 63.2n 1m 63.3n 0 63.4n 1m
-+ 63.5n 0 63.6n 1m 63.7n 0 63.8n 1m 63.9n 0 64.0n 1m 64.1n 0 64.2n 1m 64.3n 0 64.4n 1m
-+ 64.5n 0 64.6n 1m 64.7n 0 64.8n 1m 64.9n 0 65.0n 1m 100n 0 r=0 td={halve*0.05n})
++ 0 0
++ 60.5n 0 60.7n 1m 60.9n 0 61.1n 1m 61.3n 0 61.5n 1m
++ 61.7n 0 61.9n 1m 62.1n 0 62.3n 1m 62.5n 0 62.7n 1m
++ 62.9n 0 63.1n 1m 63.3n 0 63.5n 1m 63.7n 0 63.9n 1m
++ 64.1n 0 64.3n 1m 64.5n 0 64.7n 1m 64.9n 0 65.1n 1m
++ 100n 0 r=0 td={grid + halve*0.1n})
 rbreak2 break2 0 1k
 
 * differential input through 50 ohm a side
@@ -71,7 +74,7 @@ cwringn ringn 0 60f
 .control
 let period = 100n
 let warmup = 6
-let samples = 64
+let samples = 48
 
 * The sample each stage holds, from the charge on its top plates: both sides of Cs (9 units)
 * and Cf (10 units) and the OTA input, read at the end of the amplify phase. Neither the
@@ -79,7 +82,7 @@ let samples = 64
 save v(xs1.bsp) v(xs1.bsn) v(xs1.bfp) v(xs1.bfn) v(xs1.xp) v(xs1.xn) v(o1p) v(o1n)
 + v(xs2.bsp) v(xs2.bsn) v(xs2.bfp) v(xs2.bfn) v(xs2.xp) v(xs2.xn) v(o2p) v(o2n)
 + v(b1) v(xs1.pse) v(xs2.pse)
-tran 2n 7.05u
+tran 2n 5.45u
 let held1 = (9 * (v(xs1.bsp) - v(xs1.bsn)) + 10 * (v(xs1.bfp) - v(xs1.bfn))) / 19 - (v(xs1.xp) - v(xs1.xn))
 let held2 = (9 * (v(xs2.bsp) - v(xs2.bsn)) + 10 * (v(xs2.bfp) - v(xs2.bfn))) / 19 - (v(xs2.xp) - v(xs2.xn))
 let middle1 = (v(o1p) + v(o1n)) / 2 - 0.9
@@ -115,15 +118,16 @@ echo "top-plate edge of stage 2 after stage 1: $&edge_skew ns"
 * Stage 1's comparator against its MDAC: the input crosses zero near the second sample.
 * Bisect the input delay at which the bit flips, and interpolate the one at which the held
 * sample is zero; their difference is the strobe's lag behind the sampling instant.
-let crossing = 1 / (2 * 4.84375e6)
+let crossing = 1 / (2 * 4.791666667e6)
 meas tran open_second when v(xs1.pse)=0.9 fall=1 td=150n
-let first_low = open_second - crossing - 1.5n
-let first_high = open_second - crossing + 1.5n
+let first_low = open_second - crossing - 0.75n
+let first_high = open_second - crossing + 0.75n
 set low = "$&first_low"
 set high = "$&first_high"
 set first_low = "$&first_low"
 set first_high = "$&first_high"
 
+alterparam grid = 0
 alterparam shift = $low
 reset
 tran 1n 210n
@@ -147,7 +151,7 @@ set held_high = "$&held_high"
 if $bit_low = $bit_high
   echo "the bit does not flip across the bracket"
 else
-  repeat 7
+  repeat 6
     let middle = ($low + $high) / 2
     set middle = "$&middle"
     alterparam shift = $middle

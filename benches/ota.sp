@@ -35,6 +35,11 @@ bh h 0 v = v(vbref) + (v(outp) + v(outn))/2 - v(vcm)
 lh h cmfb 1e12
 .ends
 
+* offset_only=1 stops after the operating point, for the mismatch rows
+.param offset_only=0
+vonly only 0 {offset_only}
+ronly only 0 1k
+
 * supplies, references and phases
 vvcm vcm 0 0.9
 vswing swing 0 0
@@ -64,6 +69,15 @@ xcm_s1 xp_s1 xn_s1 vcm xota_s1.vbref xota_s1.cmfb cmfb_hold
 ckcm_s1 xota_s1.cmfb 0 1e-21
 ckp_s1 sump_s1 0 1e-21
 ckn_s1 sumn_s1 0 1e-21
+
+* stage 2's input mux and comparator hold, tracking as while it samples, and stage 3's
+* bypass input, on their own supply
+vdd_load vdd_load 0 {vdd}
+xmux_s1 yp_s1 yn_s1 vcm vcm selp_s1 seln_s1 0 vdd_load 0 inmux
+cselp_s1 selp_s1 0 5f
+cseln_s1 seln_s1 0 5f
+xhold_s1 selp_s1 seln_s1 hp_s1 hn_s1 vdd_load vdd_load 0 comparator_hold
+xbypass_s1 vcm vcm yp_s1 yn_s1 bypp_s1 bypn_s1 0 vdd_load 0 inmux
 
 * stage 2 into a unit stage
 vdd_s2 vdd_s2 0 {vdd}
@@ -125,10 +139,13 @@ foreach c $cases
   save v(xp_{$c}) v(xn_{$c}) v(yp_{$c}) v(yn_{$c}) v(sump_{$c}) v(sumn_{$c})
   save i(vtp_{$c}) i(vtn_{$c}) i(vdd_{$c})
 end
-save v(vcm)
+save v(vcm) v(only)
 
 * operating point: current, offset and output common mode
 op
+let flag = v(only)
+let ac_wanted = flag lt 0.5
+set ac_wanted = "$&ac_wanted"
 foreach c $cases
   let current = -i(vdd_{$c})*1e6
   let offset = (v(xp_{$c}) - v(xn_{$c}))*1e3
@@ -138,6 +155,9 @@ foreach c $cases
   echo "output_cm_error_{$c}_mv = $&common_mode"
 end
 destroy all
+if $ac_wanted = 0
+  quit
+end
 
 * run 1: differential voltage injection
 foreach c $cases

@@ -41,8 +41,10 @@ marked *planned* belongs to a part that is not built yet and stands in ``signoff
    * - R5
      - The pipeline bench runs past the default run limit.
      - serious
-     - The bench saves only bits and supply current, runs the forced-bit decks beside the core run,
-       and carries ``minutes = 45``.
+     - The bench starts the core from ``.ic`` values of the CMFB gates, saves the bits, the twenty
+       stage outputs (for the common-mode row) and the supply current, runs the stage decks one
+       kind at a time beside the core run, and carries ``minutes = 45``. Until commit f86ca8a the
+       stage deck ran after the core and this row said that only bits were saved (R42).
      - Run time of the pipeline bench at each corner, in the README.
    * - R6
      - The overload budget left out the previous stage's output offset.

@@ -254,3 +254,101 @@ def test_front_end_measures_fail_on_garbled_input():
         harmonic_dbc(record, 40, 3)
     with pytest.raises(MeasureError):
         harmonic_dbc(record, 16, 2)
+
+
+STAGES_WITH_OFFSETS = [
+    {"gain": 1.9, "dac_step": 0.54, "offset": 0.021},
+    {"gain": 1.85, "dac_step": 0.53, "offset": -0.013},
+    {"gain": 1.92, "dac_step": 0.55, "offset": 0.008},
+] + [{"gain": 1.9, "dac_step": 0.54, "offset": -0.004}] * 7
+
+
+def pipeline_with_offsets(x, stages, vref=0.6):
+    """Bits and last residue of r = G x - s D + o, with each comparator at zero."""
+    bits = np.empty((len(x), len(stages)), dtype=int)
+    residue = np.array(x, dtype=float) * vref
+    for index, stage in enumerate(stages):
+        bits[:, index] = np.where(residue > 0, 1, -1)
+        residue = stage["gain"] * residue - bits[:, index] * stage["dac_step"] + stage["offset"]
+    return bits, residue
+
+
+def test_weights_carry_each_stage_offset_once():
+    stages = [{"gain": 2.0, "dac_step": 0.6, "offset": 0.012},
+              {"gain": 1.5, "dac_step": 0.3, "offset": -0.006}]
+    weight, offset_term = weights(stages, 0.6)
+    assert weight == pytest.approx([0.5, 1 / 6])
+    assert offset_term == pytest.approx(0.012 / 0.6 / 2.0 - 0.006 / 0.6 / 3.0, abs=1e-12)
+    assert offset_term == pytest.approx(0.01 - 0.003 * 10 / 9, abs=1e-12)
+
+
+def test_encode_removes_nonzero_stage_offsets():
+    n = np.arange(N)
+    x = 0.8 * np.sin(2 * np.pi * SIGNAL_BIN * n / N + 0.3)
+    bits, last = pipeline_with_offsets(x, STAGES_WITH_OFFSETS)
+    weight, offset_term = weights(STAGES_WITH_OFFSETS, 0.6)
+    assert offset_term == pytest.approx(0.021 / 0.6 / 1.9 - 0.013 / 0.6 / (1.9 * 1.85)
+                                        + 0.008 / 0.6 / (1.9 * 1.85 * 1.92)
+                                        - sum(0.004 / 0.6 / (1.9 * 1.85 * 1.92 * 1.9 ** k)
+                                              for k in range(1, 8)), rel=1e-12)
+    gain = np.prod([stage["gain"] for stage in STAGES_WITH_OFFSETS])
+    estimate = encode(bits, weight, offset_term)
+    assert np.allclose(estimate + last / 0.6 / gain, x, atol=1e-12)
+    assert np.max(np.abs(estimate - x)) < 1.2 / gain
+    assert np.max(np.abs(encode(bits, weight) - x)) > 0.01
+    assert np.max(np.abs(encode(bits, weight, -offset_term) - x)) > 0.02
+
+
+def test_encode_keeps_its_offset_term_in_either_sign_of_input():
+    weight = np.array([0.5, 0.25])
+    bits = np.array([[1, -1], [-1, 1]])
+    assert encode(bits, weight, 0.1) == pytest.approx([0.15, -0.35])
+    assert encode(bits, weight, -0.1) == pytest.approx([0.35, -0.15])
+
+
+def test_stage_params_recover_offsets_of_either_sign():
+    vref = 0.6
+    for gain, dac_step, offset in ((1.9, 0.54, -0.017), (1.8, 0.56, 0.009)):
+        k = gain - dac_step / vref
+        r0p, r0m = -dac_step + offset, dac_step + offset
+        rrp, rrm = k * vref - dac_step + offset, -k * vref + dac_step + offset
+        params = stage_params(r0p, r0m, rrp, rrm, vref)
+        assert params["offset"] == pytest.approx(offset, abs=1e-12)
+        assert params["gain"] == pytest.approx(gain, abs=1e-12)
+        assert params["k"] == pytest.approx(k, abs=1e-12)
+
+
+def test_garbled_stages_or_offset_term_fail():
+    good = {"gain": 1.9, "dac_step": 0.54, "offset": 0.0}
+    with pytest.raises(MeasureError):
+        weights([], 0.6)
+    with pytest.raises(MeasureError):
+        weights([good, dict(good, offset=float("nan"))], 0.6)
+    with pytest.raises(MeasureError):
+        weights([dict(good, gain=0.0)], 0.6)
+    with pytest.raises(MeasureError):
+        weights([good], 0.0)
+    with pytest.raises(MeasureError):
+        encode(np.ones((4, 1), dtype=int), np.ones(1), float("nan"))
+
+
+def test_code_error_takes_the_worst_code_in_either_order():
+    size, signal_bin, lsb = 1024, 101, 2 / 512
+    n = np.arange(size)
+    x = 0.891 * np.sin(2 * np.pi * signal_bin * n / size)
+    for small, large in ((100, 700), (700, 100)):
+        wrong = x.copy()
+        wrong[small] += 1.0 * lsb
+        wrong[large] -= 3.0 * lsb
+        assert code_error(wrong, signal_bin, lsb) == pytest.approx(3.0, rel=0.01)
+        wrong[large] += 6.0 * lsb
+        assert code_error(wrong, signal_bin, lsb) == pytest.approx(3.0, rel=0.01)
+
+
+def test_sndr_and_sfdr_fail_on_a_short_record():
+    with pytest.raises(MeasureError):
+        sndr_db(np.ones(7), 2)
+    with pytest.raises(MeasureError):
+        sfdr_db(np.ones(7), 2)
+    with pytest.raises(MeasureError):
+        sfdr_db(two_tone(1, 0.01), 0)

@@ -36,6 +36,12 @@ def weights(stages, vref):
     """w_j = D_j / (G_1 ... G_j) in units of Vref, and the offset term sum o_j / (G_1 ... G_j)."""
     if len(stages) == 0:
         raise MeasureError("no stages")
+    if not vref > 0:
+        raise MeasureError("vref must be positive")
+    for index, stage in enumerate(stages):
+        values = _finite(f"stage {index + 1}", [stage["gain"], stage["dac_step"], stage["offset"]])
+        if not values[0] > 0:
+            raise MeasureError(f"stage {index + 1} has no positive gain")
     product = 1.0
     out = []
     offset_term = 0.0
@@ -83,7 +89,10 @@ def encode(bits, weight, offset_term=0.0):
         raise MeasureError("bits and weights disagree in stage count")
     if not np.all(np.isin(bits, (-1, 1))):
         raise MeasureError("bits must be +1 or -1")
-    return bits @ weight - offset_term
+    offset_term = _finite("offset term", offset_term)
+    if offset_term.size != 1:
+        raise MeasureError("the offset term must be one number")
+    return bits @ weight - float(offset_term)
 
 
 def _record(samples, signal_bin):
