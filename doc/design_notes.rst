@@ -402,3 +402,96 @@ Front end
        dipped 28 mV below ground.
      - A 3 by 3 um MIM capacitor on the control node and a charge device of twice the width hold both:
        1.924 V at ss and 1.918 V at ff, 1.89 V and -40 C, with the bypass switch included.
+
+CMFB, wire loads and clocks
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Started from 0 V on its CMFB gate, stage 1's output common mode was still 103 mV off
+       0.6 us after rst fell (tt).
+     - The CMFB gate floats at DC. Each amplify phase the refresh capacitors share their charge with
+       the sinks' gate (about 2.6 pF), so the loop removes only about 6 % of a gate error a period.
+     - A clock-loss detector (a small current charging a node that every amplify phase clears)
+       connects the CMFB gate to the replica level while the amplify phase is absent, through rst
+       or a stopped clock, in every OTA. Stages 2 and unit then reach 10 mV 0.1 us after rst at
+       every corner.
+   * - With the preset, stage 1 still needed 0.298 us at ff_hot to come within 10 mV, and the
+       settle bench read 10.17 mV of output common-mode error in stage 1 there.
+     - Stage 1 settles about 8 mV from the replica level, and the loop that closes that gap
+       removed only about 6 % of a gate error a period, its refresh charge shared with 2.6 pF of
+       sink gate.
+     - Sinks and their replica at L = 0.9 um with the same W/L (22.5/0.9 and 18/0.9 um), in the
+       schematic and the drawn cell: the gate falls to about 1.46 pF. Stage 1 then reached 10 mV
+       in 0.198 us at ff_hot and 0.100 us at ss_cold, and the settle bench read 9.06 mV at ff_hot
+       (``signoff sim``, extracted ota_s1). The remaining static error of about 8 mV at ff_hot may
+       come from the replica's drain at its gate while the sinks sit under cascodes.
+   * - At ss_cold the OTAs' bias came up about 1 us after the supply.
+     - Stage 1's mirror gates hold about 10 pF, charged from 10 uA.
+     - rst is held for 2 us after the supply ramp in the start-up bench, and the datasheet will
+       state that minimum.
+   * - The clocked output common-mode error under mismatch had a sigma of 3.49, 5.74 and 5.42 mV
+       (stage 1, stage 2, unit), against 3 mV.
+     - ota_s2's and ota_unit's replica held a 1.2 by 0.6 um tail finger (about 4 mV of sigma), and
+       ota_s1's tail and CMFB reference diodes and the CMFB mirror added about 0.87 mV each.
+     - Replicas of three copies and a tail family of 2.4 by 1.2 um fingers in ota_s2 and ota_unit;
+       MNBN 19.2/0.6 um in 16 fingers and MNBR 24/1.2 um in 4 fingers in ota_s1. Sigma 2.21, 1.97
+       and 2.22 mV (``cmfb_mismatch``, 30 samples, tt).
+   * - With wire estimates scaled from ota_s1's extraction on every net of ota_unit (144 fF on each
+       fold node, 68 fF on each output), the unit stage settled to 0.1015 % with the ring bus as
+       load at ss_cold, and its static error reached 1.0027 mV.
+     - About 60 fF more on each fold node and output slowed ota_unit, already the slowest kind at
+       ss_cold, and the ring bus is the heaviest load.
+     - Fold sources, tail, sinks and both cascode pairs of ota_unit 20 % wider at the same current
+       densities (60 uA tail), the wire estimates scaled with width: 0.038 % and 0.29 mV at ss_cold
+       (``signoff sim``). The unit OTA draws 168 uA at tt instead of 149 uA, and stage 10's phase
+       margin moved from 62.6 to 61.2 degrees.
+   * - With wire estimates on the clock generator's delay chain (1.28 fF per um of device width,
+       the drawn comparator's average), the early lead reached 1.59 ns at ss, 1.71 V, 85 C and the
+       non-overlap 3.64 ns.
+     - The lead is the delay of two stages, whose spread over the corners was 1.85 to 1.89 with
+       narrow devices.
+     - Delay stages 1 to 3 at minimum length, lead stages 5/2.5 um at L = 0.63 um, driven by the
+       minimum stage 3. Of eight sizings the kept one gave 0.559 to 0.884 ns (spread 1.58). A 15 %
+       margin at both ends needs a spread of 1.48 or less, so the margin is 12 %
+       (``signoff/pending``).
+   * - An LVS mismatch in ota_s1 after the preset circuit was drawn.
+     - A riser off the 5 nm grid lost its via2 cut and opened a net.
+     - ``riser`` in ``layout/stage1.tcl`` snaps its x to the grid.
+
+Model and benches
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first model bench run timed out at 12 minutes.
+     - The comparator offsets were found by bisection with ``reset``, which read the models 16
+       times (350 s), and the stage decks had 0.1 ns breakpoints at every edge.
+     - One transient of separate comparator instances on a slow ramp up and down, and breakpoints
+       only around the ramp edges of the sampling-instant case. Halving that step moved stage 1's
+       sampling instant by 7 ps.
+   * - The model's calibration never met its stop test with noise on.
+     - Sixteen averages leave about 1/16 LSB of noise in each pass's weights, the size of the stop
+       test.
+     - Passes to convergence are counted on a noise-free copy with the same mismatch, and the
+       noisy run prints its weight error against the true weights.
+   * - The model's codes differed from the transistors' by up to 1.30 LSB at tt, following the
+       input's slope (-1.10 LSB at full slope).
+     - The stage deck's clock generator drove two stages and no wire, so its phases fell about
+       0.12 ns earlier than in the core, and the measured sampling instant with them.
+     - The stage deck's phases carry 140 fF each, the load of the core's clock wire and its ten
+       other phase selectors.
+   * - The first stage 1 offset run read -65 mV.
+     - Its reads and forced-bit edges were copied from the settle fixture, whose held phase shifts
+       the clock by 50 ns, so every residue was read in the sampling phase.
+     - The reads moved to the end of each amplify phase.

@@ -20,13 +20,15 @@ marked *planned* belongs to a part that is not built yet and stands in ``signoff
      - serious
      - The offset of each stage is measured and stored with its gain and DAC step. Samples encoded
        without stage k get the difference of the two configurations' offset terms.
-     - planned: model and logic bench with seeded offsets, the two path configurations agree within
-       0.25 LSB in mean.
+     - ``tests/test_model.py``: seeded stage offsets give no output step between the path
+       configurations (within 0.25 LSB in mean), and dropping the correction fails. planned: the
+       logic bench.
    * - R2
      - At ss_cold all-ones bits sum past full scale and wrap a 12-bit output.
      - serious
      - Sum in at least 14 bits, saturate the output, flag over-range.
-     - planned: logic bench with all-ones and all-zeros bits in both path configurations.
+     - ``tests/test_model.py``: all-ones and all-zeros bits saturate without a wrap in three path
+       configurations. planned: the logic bench.
    * - R3
      - With stage k out, stage k+1's comparator would still see stage k's node.
      - serious
@@ -37,13 +39,14 @@ marked *planned* belongs to a part that is not built yet and stands in ``signoff
      - Unmodelled static error moves model-minus-transistor SNDR by more than 2 dB.
      - serious
      - The model takes cubic residue fits and stage 1's sampling transfer from stage runs.
-     - planned: unit test of the fit on a known cubic, agreement rows at every corner.
+     - ``tests/test_model.py`` recovers a known cubic; rows ``model_sndr_agreement`` and
+       ``model_code_agreement`` at every corner.
    * - R5
      - The pipeline bench runs past the default run limit.
      - serious
      - The bench starts the core from ``.ic`` values of the CMFB gates, saves the bits, the twenty
        stage outputs (for the common-mode row) and the supply current, runs the stage decks one
-       kind at a time beside the core run, and carries ``minutes = 45``. Until commit f86ca8a the
+       kind at a time beside the core run, and carries ``minutes = 90``. Until commit f86ca8a the
        stage deck ran after the core and this row said that only bits were saved (R42).
      - Run time of the pipeline bench at each corner, in the README.
    * - R6
@@ -63,14 +66,17 @@ marked *planned* belongs to a part that is not built yet and stands in ``signoff
      - A measured stage drives the ring bus and spare A, 1.4 times its next-stage load.
      - moderate
      - The settle bench runs every stage kind with the ring bus as load. The bus stays one net,
-       since every stage settles within the 0.1 % of the ``settling`` row with it as load at every
-       corner (worst: the unit stage at ss_cold), so it is not cut into segments.
+       since every stage settled within the 0.1 % of the ``settling`` row with it as load at every
+       corner (worst: the unit stage at ss_cold), so it was not cut into segments. With the wire
+       estimates of R39 the unit stage first read 0.1015 % there, and 20 % more current in ota_unit
+       met the row again.
      - ``settle`` bench, ring-bus cases.
    * - R9
      - Stage 2 as front end samples on its own early phase.
      - moderate
      - Both input top-plate switches share one input-sampling edge.
-     - ``frontend`` bench rows (see R22); planned: the model carries what remains.
+     - ``frontend`` bench rows (see R22); the model carries stage 2's bypass skew from stage 1's
+       stage run. Its distortion is not fed to the model yet (``signoff/pending``).
    * - R10
      - A standard PMOS passing vrefp at ss_cold has 0.1 to 0.2 V of overdrive.
      - moderate
@@ -96,7 +102,7 @@ marked *planned* belongs to a part that is not built yet and stands in ``signoff
      - The pass time assumed no ring recalibration.
      - minor
      - A pass is about 8,200 periods; the model warms up two passes.
-     - planned: model bench.
+     - ``model`` bench: two passes of warm-up before its record, passes to convergence printed.
    * - R15
      - A start time counted from the start of a slow ramp fails by construction.
      - moderate
@@ -106,7 +112,7 @@ marked *planned* belongs to a part that is not built yet and stands in ``signoff
      - Stage 1's OTA noise was missing from the noise budget.
      - minor
      - The noise budget lists every term.
-     - planned: ``.noise`` estimate for the model.
+     - ``model`` bench: ``.noise`` of each stage kind, printed as an estimate.
    * - R17
      - No transistor run takes a stage out, so a crossed bypass pair or a wrong swap edge would pass
        every row while the output is wrong for about 512 periods in each pass.
@@ -123,7 +129,8 @@ marked *planned* belongs to a part that is not built yet and stands in ``signoff
      - serious
      - The ring calibration solves the two spares' offsets from two linear equations, or damps the
        update by one half, and its stop test includes the offsets.
-     - planned: model and logic bench with seeded common offsets of the spares.
+     - ``tests/test_model.py``: seeded common offsets of the spares converge, and the plain update
+       raises. planned: the logic bench.
 
 Review of the first-cut design
 ------------------------------
@@ -257,3 +264,147 @@ reading (R31 to R35).
      - moderate
      - Whole-core removal runs at tt only.
      - ``removal_code_error`` and ``removal_misplaced`` rows at tt.
+
+Review of the corners work
+--------------------------
+
+The converter with stage 1's OTA, capacitor array and comparator drawn was reviewed again, with a
+clean-clone CI run, the extraction of ota_s1 and the comparator, and whole-pipeline runs at further
+inputs, crossings and mismatch seeds. The work orders for the model, the logic and the datasheet
+were then read against the plan (R48 to R53).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 26 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R36
+     - ``ota_s1_systematic_offset`` was a DC point of a capacitance-only extraction and read the
+       schematic's mirrored halves (1e-9 mV), so it could not fail.
+     - serious
+     - Stage 1's output offset (r(0,-) + r(0,+))/2 from clocked forced-bit cases around the drawn
+       OTA and capacitor array, both extracted in one analog configuration, divided by the stage
+       gain. The DC row is deleted.
+     - Rows ``stage1_offset`` (at most 1 mV) and ``stage1_offset_common_mode`` in
+       ``signoff/ota_s1.toml``, every corner.
+   * - R37
+     - No bench showed the CMFB starting. From 0 V on its gate stage 1's output common mode was
+       70.8 mV off at the settle bench's read (tt).
+     - moderate
+     - A clock-loss detector in every OTA connects the CMFB gate to the replica level while the
+       amplify phase is absent (rst or a stopped clock).
+     - ``cmfb_startup`` bench and row, from 0 V and from vdd on every CMFB gate after a supply
+       ramp, every corner.
+   * - R38
+     - Three whole-pipeline mismatch seeds read 13.0, 8.8 and 11.9 mV of output common-mode error.
+     - serious
+     - Replicas of three copies and a longer tail family in ota_s2 and ota_unit, larger reference
+       diodes in ota_s1.
+     - Rows ``cmfb_common_mode_s1``, ``_s2`` and ``_unit``: 30 samples, sigma at most 3 mV.
+   * - R39
+     - ota_s2 and ota_unit carried no wire load on internal nodes, while the drawn ota_s1
+       extracts 542 fF on each fold node.
+     - serious
+     - Every internal net of ota_s2 and ota_unit carries ota_s1's extracted wiring per um of device
+       width on the same net, times its own width there.
+     - ``ota`` and ``settle`` benches at every corner. The unit stage's settling at ss_cold then
+       missed 0.1 %, and ota_unit was given 20 % more current.
+   * - R40
+     - The early lead had 5 % of margin at ff, 1.89 V, -40 C on nodes without wire load.
+     - moderate
+     - Wire estimates on the clock generator's delay chain and wider lead stages.
+     - Clock rows at the two crossings and ``clock_early_lead_mismatch_low`` and ``_high``
+       (30 samples, every sample). The 15 % margin asked is not reached (12 %) and stands in
+       ``signoff/pending``.
+   * - R41
+     - Flipping the sign of the offset term in ``measure.encode`` or doubling it in
+       ``measure.weights`` left every test passing.
+     - serious
+     - Known-answer tests with nonzero offsets, removal encoding on synthetic bit traces, worst
+       picks in both orders, garbled files and logs, and a two-pole loop for the phase-margin
+       formulas.
+     - ``tests/test_measure.py``, ``tests/test_core.py``, ``tests/test_ngspice.py``,
+       ``tests/test_ota_loop.py``; both slips fail two tests each.
+   * - R42
+     - The README's results table labelled rows that simulate extracted cells as schematic, and R5
+       said the stage deck ran beside the core.
+     - moderate
+     - The table names the extracted cells under each figure, and R5 is corrected.
+     - README.
+   * - R43
+     - CI took 39 min 3 s, the pipeline bench up to 38.3 minutes of its 45.
+     - moderate
+     - The stage decks run one kind at a time beside the core. A coarser breakpoint grid saves at
+       most 13 % of the pipeline's time (``doc/step_study.rst``) and was not taken.
+     - CI's printed wall time, peak memory and summed run times.
+   * - R44
+     - ``make tt``, ``make mismatch`` and ``make step-study`` could not run from a clean clone.
+     - minor
+     - The layout is their prerequisite.
+     - The targets.
+   * - R45
+     - The control timing exists only in bench code and the port names are not whole words.
+     - moderate
+     - planned: the datasheet's timing chapter before the logic.
+     - planned: logic bench and technique run.
+   * - R46
+     - The pipeline and removal benches imported each other; the removal run was fixed to stage 3
+       with ring parity always high, the ring's bits weighted with the nominal unit stage, and the
+       spares' calibration inputs never driven.
+     - moderate
+     - ``benches/core.py`` builds the core deck and the schedule of any stage's removal and
+       return, its four calibration cases with the ring's loads, and the spares' own cases, and
+       reads the record's bits once. The removal run weights the ring's bits with the spares'
+       parameters from their own cases in the same transient.
+     - ``tests/test_core.py``; rows ``removal_code_error`` and ``removal_misplaced``.
+   * - R47
+     - The OTA offset rows ran at tt only; the OTA bench omitted stage 2's comparator_hold from
+       stage 1's load; ota_s1's reference devices had no dummies; CLD loaded every unit OTA; the
+       bootstrap switch's protection device was minimum length.
+     - minor
+     - Offset rows at ss_cold and ff_hot; stage 1's load in the OTA bench is stage 2's inmux and
+       comparator_hold and stage 3's bypass inmux (stage 2's next stage, a unit stage, holds no
+       comparator input); CLD in stage 10 only; protection device 9/0.35 um. The dummies and
+       mirrored channels are not drawn yet.
+     - ``ota_offset_*`` rows at every corner; ``bootstrap_stress_cold_high_supply``;
+       ``ota_s1_layout_matching`` in ``signoff/pending``.
+   * - R48
+     - The model had no sampling instant, while the record's input moves up to 5.8 LSB/ns.
+     - serious
+     - Stage 1's stage run measures its effective sampling instant on two ramps, and stage 2's
+       bypass skew beside it; the model samples there. The stage deck's clock carries the core's
+       load.
+     - ``model_code_agreement`` at every corner; ``tests/test_model.py``.
+   * - R49
+     - The model rows missed the worst point, fast and slow process at 1.71 V and 85 C.
+     - moderate
+     - Own rows there.
+     - ``sndr_calibrated_ff_hot_low_supply``, ``sfdr_calibrated_ff_hot_low_supply``,
+       ``sndr_calibrated_ss_hot_low_supply``, ``sfdr_calibrated_ss_hot_low_supply``.
+   * - R50
+     - The logic's full sequence (about 3,800 periods before stage 1 returns) cannot drive a
+       transistor run.
+     - serious
+     - planned: a test register in cal_engine.
+     - planned: logic bench and reset test.
+   * - R51
+     - The technique run does not fit CI.
+     - serious
+     - planned: one stage at tt in test mode in place of the stage 3 removal core; three stages as
+       a make target.
+     - planned.
+   * - R52
+     - Stage decks beside four whole cores and a model bench would exceed 18 GB.
+     - serious
+     - One stage deck at a time beside each core, and a job plan in the Makefile's comment.
+     - CI's printed peak memory.
+   * - R53
+     - A later machine may have two cores, and CI's runs added up to about 240 CPU-minutes.
+     - serious
+     - The job count follows ``nproc``, CI prints the sum of its run times, and the frontend deck
+       takes 38 % fewer time points.
+     - CI's printed run-time sum.

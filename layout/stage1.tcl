@@ -726,9 +726,9 @@ proc ota_s1 {} {
     for {set i 0} {$i < 10} {incr i} {
         lappend upper {nfet 3.2 0.6 sinkn vbnc outn} {nfet 3.2 0.6 sinkp vbnc outp}
     }
-    set lower {{nfet 6 1.2 vss vbref vbref} {nfet 6 1.2 vss vbref vbref}}
+    set lower {{nfet 4.5 0.9 vss vbref vbref} {nfet 4.5 0.9 vss vbref vbref}}
     for {set i 0} {$i < 10} {incr i} {
-        lappend lower {nfet 6 1.2 vss cmfb sinkn} {nfet 6 1.2 vss cmfb sinkp}
+        lappend lower {nfet 4.5 0.9 vss cmfb sinkn} {nfet 4.5 0.9 vss cmfb sinkp}
     }
     lappend blocks [list ota_s1_nmos $upper $lower {
         above {vss outn/outp outp/outn sinkn/sinkp sinkp/sinkn vbnc}

@@ -32,7 +32,7 @@ C {devices/lab_pin.sym} 1580 0 0 0 {name=l18 lab=vbn}
 C {devices/lab_pin.sym} 1620 30 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 1620 0 0 1 {name=l20 lab=vss}
 T {tail reference: sixteen tail fingers at 80 uA, since its mismatch moves the tail and so the output common mode} 1540 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=MNBR W=24 L=1.2 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=MNBR W=18 L=0.9 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -30 0 1 {name=l21 lab=vbref}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l22 lab=vbref}
 C {devices/lab_pin.sym} 2020 30 0 1 {name=l23 lab=vss}
@@ -106,13 +106,13 @@ C {devices/lab_pin.sym} 2020 570 0 1 {name=l69 lab=outp}
 C {devices/lab_pin.sym} 1980 600 0 0 {name=l70 lab=vbnc}
 C {devices/lab_pin.sym} 2020 630 0 1 {name=l71 lab=sinkp}
 C {devices/lab_pin.sym} 2020 600 0 1 {name=l72 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=MNSN W=30 L=1.2 nf=5 mult=4 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=MNSN W=22.5 L=0.9 nf=5 mult=4 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 870 0 1 {name=l73 lab=sinkn}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l74 lab=cmfb}
 C {devices/lab_pin.sym} 20 930 0 1 {name=l75 lab=vss}
 C {devices/lab_pin.sym} 20 900 0 1 {name=l76 lab=vss}
-T {sinks under cmfb, 100 uA, long for output resistance} -60 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 900 0 0 {name=MNSP W=30 L=1.2 nf=5 mult=4 model=nfet_01v8 spiceprefix=X}
+T {sinks under cmfb, 100 uA: L 0.9 with the cascodes for output resistance, gate area small beside the refresh caps so that the loop settles in two periods} -60 950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 900 0 0 {name=MNSP W=22.5 L=0.9 nf=5 mult=4 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 870 0 1 {name=l77 lab=sinkp}
 C {devices/lab_pin.sym} 380 900 0 0 {name=l78 lab=cmfb}
 C {devices/lab_pin.sym} 420 930 0 1 {name=l79 lab=vss}

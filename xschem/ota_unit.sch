@@ -37,7 +37,7 @@ C {devices/lab_pin.sym} 2020 -30 0 1 {name=l21 lab=refs}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l22 lab=vbref}
 C {devices/lab_pin.sym} 2020 30 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 2020 0 0 1 {name=l24 lab=vss}
-T {cmfb reference: replica half circuit, three fifths of a unit half, its sink diode through the cascode; three copies so that the replica tail's mismatch stays under 1.5 mV at the output} 1940 50 0 0 0.2 0.2 {}
+T {cmfb reference: replica half circuit, half of a unit half at the same densities, its sink diode through the cascode; three copies so that the replica tail's mismatch stays under 1.5 mV at the output} 1940 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MNBP W=2.4 L=1.2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l25 lab=vbpc}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l26 lab=vbn}
@@ -56,12 +56,12 @@ C {devices/lab_pin.sym} 780 300 0 0 {name=l34 lab=vbpc}
 C {devices/lab_pin.sym} 820 330 0 1 {name=l35 lab=vbpc}
 C {devices/lab_pin.sym} 820 300 0 1 {name=l36 lab=vdd}
 T {pmos cascode bias: narrow diode at 19 times the cascode current density, so the fold sources get 0.12 to 0.22 V, following vdsat and not vdd} 740 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=MNT W=2.4 L=1.2 nf=1 mult=10 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=MNT W=2.4 L=1.2 nf=1 mult=12 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 270 0 1 {name=l37 lab=tail}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l38 lab=vbn}
 C {devices/lab_pin.sym} 1220 330 0 1 {name=l39 lab=vss}
 C {devices/lab_pin.sym} 1220 300 0 1 {name=l40 lab=vss}
-T {tail, 50 uA, vdsat about 0.13 V, unit fingers like its reference and the replica, L = 1.2 um for the output common mode's mismatch} 1140 350 0 0 0.2 0.2 {}
+T {tail, 60 uA, vdsat about 0.13 V, unit fingers like its reference and the replica, L = 1.2 um for the output common mode's mismatch} 1140 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 300 0 0 {name=MNIP W=36 L=0.6 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 270 0 1 {name=l41 lab=foldn}
 C {devices/lab_pin.sym} 1580 300 0 0 {name=l42 lab=inp}
@@ -73,46 +73,46 @@ C {devices/lab_pin.sym} 2020 270 0 1 {name=l45 lab=foldp}
 C {devices/lab_pin.sym} 1980 300 0 0 {name=l46 lab=inn}
 C {devices/lab_pin.sym} 2020 330 0 1 {name=l47 lab=tail}
 C {devices/lab_pin.sym} 2020 300 0 1 {name=l48 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MPFN W=270 L=0.75 nf=10 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MPFN W=324 L=0.75 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 570 0 1 {name=l49 lab=vdd}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l50 lab=ib}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l51 lab=foldn}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l52 lab=vdd}
-T {fold sources, 50 uA: 0.18 uA/um for vdsat 0.1 V at 85 C, long for matching} -60 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=MPFP W=270 L=0.75 nf=10 mult=1 model=pfet_01v8 spiceprefix=X}
+T {fold sources, 60 uA: 0.18 uA/um for vdsat 0.1 V at 85 C, long for matching} -60 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=MPFP W=324 L=0.75 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 570 0 1 {name=l53 lab=vdd}
 C {devices/lab_pin.sym} 380 600 0 0 {name=l54 lab=ib}
 C {devices/lab_pin.sym} 420 630 0 1 {name=l55 lab=foldp}
 C {devices/lab_pin.sym} 420 600 0 1 {name=l56 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 800 600 0 0 {name=MPCN W=66 L=0.45 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 600 0 0 {name=MPCN W=79.2 L=0.45 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 570 0 1 {name=l57 lab=foldn}
 C {devices/lab_pin.sym} 780 600 0 0 {name=l58 lab=vbpc}
 C {devices/lab_pin.sym} 820 630 0 1 {name=l59 lab=outn}
 C {devices/lab_pin.sym} 820 600 0 1 {name=l60 lab=vdd}
 T {pmos cascodes: vdsat 0.11 V at 85 C, so source and cascode fit in 0.41 V at 1.71 V with the output at 1.3 V} 740 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 600 0 0 {name=MPCP W=66 L=0.45 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 600 0 0 {name=MPCP W=79.2 L=0.45 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 570 0 1 {name=l61 lab=foldp}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l62 lab=vbpc}
 C {devices/lab_pin.sym} 1220 630 0 1 {name=l63 lab=outp}
 C {devices/lab_pin.sym} 1220 600 0 1 {name=l64 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 600 0 0 {name=MNCN W=3.2 L=0.6 nf=1 mult=5 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 600 0 0 {name=MNCN W=3.2 L=0.6 nf=1 mult=6 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 570 0 1 {name=l65 lab=outn}
 C {devices/lab_pin.sym} 1580 600 0 0 {name=l66 lab=vbnc}
 C {devices/lab_pin.sym} 1620 630 0 1 {name=l67 lab=sinkn}
 C {devices/lab_pin.sym} 1620 600 0 1 {name=l68 lab=vss}
 T {nmos cascodes: vdsat 0.12 V at 85 C} 1540 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 600 0 0 {name=MNCP W=3.2 L=0.6 nf=1 mult=5 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 600 0 0 {name=MNCP W=3.2 L=0.6 nf=1 mult=6 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 570 0 1 {name=l69 lab=outp}
 C {devices/lab_pin.sym} 1980 600 0 0 {name=l70 lab=vbnc}
 C {devices/lab_pin.sym} 2020 630 0 1 {name=l71 lab=sinkp}
 C {devices/lab_pin.sym} 2020 600 0 1 {name=l72 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=MNSN W=6 L=1.2 nf=1 mult=5 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=MNSN W=6 L=1.2 nf=1 mult=6 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 870 0 1 {name=l73 lab=sinkn}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l74 lab=cmfb}
 C {devices/lab_pin.sym} 20 930 0 1 {name=l75 lab=vss}
 C {devices/lab_pin.sym} 20 900 0 1 {name=l76 lab=vss}
-T {sinks under cmfb, 25 uA, long for output resistance} -60 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 900 0 0 {name=MNSP W=6 L=1.2 nf=1 mult=5 model=nfet_01v8 spiceprefix=X}
+T {sinks under cmfb, 30 uA, long for output resistance} -60 950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 900 0 0 {name=MNSP W=6 L=1.2 nf=1 mult=6 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 870 0 1 {name=l77 lab=sinkp}
 C {devices/lab_pin.sym} 380 900 0 0 {name=l78 lab=cmfb}
 C {devices/lab_pin.sym} 420 930 0 1 {name=l79 lab=vss}
@@ -219,37 +219,37 @@ C {devices/lab_pin.sym} 1980 -300 0 0 {name=lr14 lab=vbnc}
 C {devices/lab_pin.sym} 2020 -270 0 1 {name=lr15 lab=refs}
 C {devices/lab_pin.sym} 2020 -300 0 1 {name=lr16 lab=vss}
 T {replica nmos cascode, one finger} 1940 -250 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 1800 0 0 {name=CWfoldn m=1 value=144f}
+C {devices/capa.sym} 0 1800 0 0 {name=CWfoldn m=1 value=170f}
 C {devices/lab_pin.sym} 0 1770 0 1 {name=lwfoldna lab=foldn}
 C {devices/lab_pin.sym} 0 1830 0 1 {name=lwfoldnb lab=vss}
-C {devices/capa.sym} 200 1800 0 0 {name=CWfoldp m=1 value=144f}
+C {devices/capa.sym} 200 1800 0 0 {name=CWfoldp m=1 value=170f}
 C {devices/lab_pin.sym} 200 1770 0 1 {name=lwfoldpa lab=foldp}
 C {devices/lab_pin.sym} 200 1830 0 1 {name=lwfoldpb lab=vss}
-C {devices/capa.sym} 400 1800 0 0 {name=CWoutn m=1 value=68f}
+C {devices/capa.sym} 400 1800 0 0 {name=CWoutn m=1 value=80f}
 C {devices/lab_pin.sym} 400 1770 0 1 {name=lwoutna lab=outn}
 C {devices/lab_pin.sym} 400 1830 0 1 {name=lwoutnb lab=vss}
-C {devices/capa.sym} 600 1800 0 0 {name=CWoutp m=1 value=68f}
+C {devices/capa.sym} 600 1800 0 0 {name=CWoutp m=1 value=80f}
 C {devices/lab_pin.sym} 600 1770 0 1 {name=lwoutpa lab=outp}
 C {devices/lab_pin.sym} 600 1830 0 1 {name=lwoutpb lab=vss}
-C {devices/capa.sym} 800 1800 0 0 {name=CWtail m=1 value=60f}
+C {devices/capa.sym} 800 1800 0 0 {name=CWtail m=1 value=63f}
 C {devices/lab_pin.sym} 800 1770 0 1 {name=lwtaila lab=tail}
 C {devices/lab_pin.sym} 800 1830 0 1 {name=lwtailb lab=vss}
-C {devices/capa.sym} 1000 1800 0 0 {name=CWsinkn m=1 value=28f}
+C {devices/capa.sym} 1000 1800 0 0 {name=CWsinkn m=1 value=34f}
 C {devices/lab_pin.sym} 1000 1770 0 1 {name=lwsinkna lab=sinkn}
 C {devices/lab_pin.sym} 1000 1830 0 1 {name=lwsinknb lab=vss}
-C {devices/capa.sym} 1200 1800 0 0 {name=CWsinkp m=1 value=28f}
+C {devices/capa.sym} 1200 1800 0 0 {name=CWsinkp m=1 value=34f}
 C {devices/lab_pin.sym} 1200 1770 0 1 {name=lwsinkpa lab=sinkp}
 C {devices/lab_pin.sym} 1200 1830 0 1 {name=lwsinkpb lab=vss}
-C {devices/capa.sym} 0 2000 0 0 {name=CWcmfb m=1 value=35f}
+C {devices/capa.sym} 0 2000 0 0 {name=CWcmfb m=1 value=42f}
 C {devices/lab_pin.sym} 0 1970 0 1 {name=lwcmfba lab=cmfb}
 C {devices/lab_pin.sym} 0 2030 0 1 {name=lwcmfbb lab=vss}
-C {devices/capa.sym} 200 2000 0 0 {name=CWvbn m=1 value=66f}
+C {devices/capa.sym} 200 2000 0 0 {name=CWvbn m=1 value=71f}
 C {devices/lab_pin.sym} 200 1970 0 1 {name=lwvbna lab=vbn}
 C {devices/lab_pin.sym} 200 2030 0 1 {name=lwvbnb lab=vss}
-C {devices/capa.sym} 400 2000 0 0 {name=CWvbnc m=1 value=45f}
+C {devices/capa.sym} 400 2000 0 0 {name=CWvbnc m=1 value=49f}
 C {devices/lab_pin.sym} 400 1970 0 1 {name=lwvbnca lab=vbnc}
 C {devices/lab_pin.sym} 400 2030 0 1 {name=lwvbncb lab=vss}
-C {devices/capa.sym} 600 2000 0 0 {name=CWvbpc m=1 value=56f}
+C {devices/capa.sym} 600 2000 0 0 {name=CWvbpc m=1 value=64f}
 C {devices/lab_pin.sym} 600 1970 0 1 {name=lwvbpca lab=vbpc}
 C {devices/lab_pin.sym} 600 2030 0 1 {name=lwvbpcb lab=vss}
 C {devices/capa.sym} 800 2000 0 0 {name=CWvbref m=1 value=124f}
@@ -273,7 +273,7 @@ C {devices/lab_pin.sym} 400 2230 0 1 {name=lwreftb lab=vss}
 C {devices/capa.sym} 600 2200 0 0 {name=CWrefs m=1 value=17f}
 C {devices/lab_pin.sym} 600 2170 0 1 {name=lwrefsa lab=refs}
 C {devices/lab_pin.sym} 600 2230 0 1 {name=lwrefsb lab=vss}
-C {devices/capa.sym} 800 2200 0 0 {name=CWib m=1 value=127f}
+C {devices/capa.sym} 800 2200 0 0 {name=CWib m=1 value=141f}
 C {devices/lab_pin.sym} 800 2170 0 1 {name=lwiba lab=ib}
 C {devices/lab_pin.sym} 800 2230 0 1 {name=lwibb lab=vss}
 C {devices/capa.sym} 1000 2200 0 0 {name=CWinp m=1 value=16f}

@@ -148,7 +148,7 @@ In normal conversion every control input is low.
 
 | cell | form | contents |
 |---|---|---|
-| ota_s1, ota_s2, ota_unit | xschem (ota_s1 drawn) | NMOS-input folded cascode, switched-capacitor CMFB, output reset to vcm while sampling, own bias from a 10 uA reference with diode cascode biases; in ota_s2 and ota_unit the CMFB reference is a replica half circuit |
+| ota_s1, ota_s2, ota_unit | xschem (ota_s1 drawn) | NMOS-input folded cascode, switched-capacitor CMFB, output reset to vcm while sampling, own bias from a 10 uA reference with diode cascode biases; in ota_s2 and ota_unit the CMFB reference is a replica half circuit of three copies; a clock-loss detector presets the CMFB gate to the reference level while rst is high or the clock stops |
 | mdac_s1, mdac_s2, mdac_unit | xschem | Cs = 9 and Cf = 10 MIM units a side, top- and bottom-plate switches, DAC, zero and reference switches, bit and mode decode; mdac_s2 also drives its bypass switches |
 | cap_array_s1 | xschem, drawn | stage 1's 38 MIM units, common centroid inside a ring of dummies |
 | comparator | xschem, drawn | StrongARM with output buffers that switch only on a resolved decision, and a NOR latch |
@@ -160,7 +160,8 @@ In normal conversion every control input is low.
 | bias | xschem | constant-gm reference with start-up and twelve 10 uA outputs |
 | inmux, tgate2 | xschem | stage input multiplexer (normal or bypass; in stage 2 the comparator's only) and ring-bus tap |
 | stage_s1, stage_s2, stage_unit | SPICE | one stage of each kind |
-| adc_core | SPICE | ten stages, two spares as the ring, ring bus, clock generator and bias |
+| adc_core | SPICE | ten stages, two spares as the ring, ring bus, clock generator and bias; stage 10 alone carries the output load capacitor |
+| model | Python (`model/arapipecal/model.py`) | stages as r = G x - s D + o plus a fitted cubic, with capacitor, comparator and OTA mismatch and noise; the ring's self-calibration, each stage's removal, four cases and return, the offset-term correction between path configurations and the 14-bit saturating encoder |
 
 ## Sign-off
 
@@ -174,7 +175,7 @@ part of the specification not yet built.
 |---|---|---|
 | `signoff/arapipecal.toml` | models | every row of the specification and the project's own rows, with the drawn cells extracted in place |
 | `signoff/comparator.toml` | analog | the drawn comparator: DRC, LVS, its systematic offset, and a planted layout fault |
-| `signoff/ota_s1.toml` | analog | the drawn stage 1 OTA: DRC, LVS and its systematic offset |
+| `signoff/ota_s1.toml` | analog | the drawn stage 1 OTA and capacitor array: DRC, LVS, and stage 1's offset and common mode from clocked forced-bit cases around both extractions |
 | `signoff/cap_array_s1.toml` | analog | the drawn capacitor array: DRC, LVS, its Cs/Cf ratio and the match between its sides |
 | `signoff/crossings.toml` | models | the output common mode of stage 2 and a unit stage at the sf and fs crossings where it once failed |
 
@@ -186,7 +187,8 @@ part of the specification not yet built.
 |---|---|
 | `make tt` | netlists the schematics and runs the pipeline bench at the typical corner |
 | `make check` | netlists the schematics, draws the layout, runs the unit tests and `signoff run` on every configuration in `signoff/` |
-| `make test` | the unit tests of the measurement code alone |
+| `make test` | the unit tests of the measurement code, the schedules and the model alone |
+| `make jobs` | prints the cores and the job count that `make check` uses (`nproc` less two, from 1 to 5) |
 | `make layout` | draws stage 1's comparator, capacitor array and OTA with `layout/stage1.tcl` into `build/layout/` |
 | `make layout-png` | renders the drawn cells into `doc/*_layout.png` |
 | `make crossings` | runs the short benches at the supply, temperature, process and R/C crossings and writes `doc/crossings*.md` |
@@ -200,8 +202,8 @@ part of the specification not yet built.
 | `xschem/` | leaf cells as xschem schematics |
 | `spice/` | stages and the converter core as SPICE subcircuits |
 | `layout/` | the Magic script that draws stage 1's cells, and the renderer of their pictures |
-| `benches/` | ngspice decks and the command benches |
-| `model/arapipecal/` | measurement code: stage parameters, weights, bit alignment, SNDR |
+| `benches/` | ngspice decks and the command benches; `core.py` builds the core deck and the control schedule of any stage's removal, calibration cases and ring loads, `stage_runs.py` the stage decks that the pipeline and model benches share |
+| `model/arapipecal/` | measurement code (stage parameters, weights, SNDR) and the model with background calibration |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `tests/` | unit tests of the measurement code, and planted faults in `tests/faults/` |
+| `tests/` | unit tests of the measurement code, the schedules and the model, planted faults in `tests/faults/`, and test inputs in `tests/cases/` |
 | `doc/` | review findings, design notes, the step study, the crossing tables and the layout pictures |
