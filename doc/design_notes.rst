@@ -495,3 +495,11 @@ Model and benches
      - Its reads and forced-bit edges were copied from the settle fixture, whose held phase shifts
        the clock by 50 ns, so every residue was read in the sampling phase.
      - The reads moved to the end of each amplify phase.
+   * - In the clean-clone run of commit 432c0dc the model's SNDR on the pipeline's own input read
+       61.58 dB at ss_cold against 57.02 dB for the transistors (2 dB allowed), while the largest
+       code difference was 0.77 LSB at every corner.
+     - Not found yet. The differences are a few codes of about twice stage 10's weight, as from
+       late-stage decisions taken differently near their thresholds, and a 32-sample record's SNDR
+       moves by several dB with them (review R4). The model gives every unit stage the parameters of
+       one unit stage deck.
+     - Open (``signoff/pending``).

@@ -16,85 +16,70 @@ other nine keep converting. That is the background calibration.
 
 ## Results
 
-Stage 1's OTA, capacitor array and comparator are drawn (`layout/stage1.tcl`) and every bench of
-`signoff/arapipecal.toml` simulates their extracted netlists (capacitance only) in place of the
-schematics, in all twelve stages for the comparator. Every other cell is simulated from its
-schematic with junction areas and estimated wire loads. The devices are silent in transient, so no
-figure includes noise. Figures without mismatch unless a sample count is given.
+Stage 1's OTA, capacitor array and comparator are drawn (`layout/stage1.tcl`). Every bench simulates
+their extracted netlists (capacitance only) in place of the schematics wherever it instantiates them,
+and the last column below names the extracted cells under each figure. Everything else stays
+schematic with junction areas and estimated wire loads scaled from the extractions: mdac_s1's
+switches, both bootstrap switches, comparator_hold, phase_sel, clock_gen, bias, ota_s2, ota_unit,
+mdac_s2, mdac_unit, inmux, tgate2 and the routes between cells. The devices are silent in transient,
+so no transistor figure includes noise. The model's figures include kT/C and OTA noise from the
+`.noise` estimate of each stage kind. Figures are without mismatch unless a sample count is given.
 
-Every figure below was printed by one run of `.ci/run` on a clean clone of commit 311330a (an empty HOME).
-The last column is signoff's label of the netlists: in `signoff/arapipecal.toml` the drawn comparator, array and
-stage 1 OTA are extracted even where it says schematic, and in the three analog configurations the cell is its layout.
-Where a row holds at a supply or temperature crossing, the point is given beside the figure.
+The figures below were printed by one run of `.ci/run` on a clean clone of commit 432c0dc (an empty
+HOME), read from its bench logs while the run went on. Rows that this table leaves out were not yet
+finished in that run when the table was written. Their last figures are in the design notes and in
+the runs that made them.
 
-| row | limit | tt | ss_cold | ff_hot | netlists |
+| row | limit | tt | ss_cold | ff_hot | extracted cells |
 |---|---|---|---|---|---|
-| sndr_typical | >= 40 dB | 59.97 |  |  | schematic |
-| sndr | >= 40 dB | 59.97 | 58.15 | 58.75 | schematic |
-| power | <= 14 mW | 3.83 |  |  | schematic |
-| settling | <= 0.1 % | 0.01029 | 0.08271 | 0.01649 | schematic |
-| phase_margin | >= 60 deg | 65.62 | 66.97 | 65.1 | schematic |
-| cm_phase_margin | >= 45 deg | 75.89 | 73.5 | 78.02 | schematic |
-| comparator_offset, 30 samples, sigma | <= 6 mV | 2.392 (sigma of 30 samples) |  |  | configured |
-| bias_startup | <= 10 us | 0.275 | 0.3203 | 0.175 | schematic |
-| bias_current | <= 2 % | 0.002642 | 0.002402 | 0.003225 | schematic |
-| removal_code_error | <= 2 LSB | 0.38 |  |  | schematic |
-| removal_misplaced | <= 0 | 0 |  |  | schematic |
-| frontend_skew | <= 0.1 ns | 0.0225 | 0.0262 | 0.0153 | schematic |
-| frontend_hd3_s1 | <= -65 dBc | -81.95 | -82.35 | -79.56 | schematic |
-| frontend_hd3_s2 | <= -65 dBc | -78.35 | -79.43 | -74.57 | schematic |
-| strobe_alignment | <= 0.3 ns | 0.09888 | 0.009721 | 0.1105 | schematic |
-| clock_nonoverlap_low | >= 1 ns | 1.673 | 2.151 | 1.392 | schematic |
-| clock_nonoverlap_high | <= 2.5 ns | 1.678 | 2.154 | 1.394 | schematic |
-| clock_early_lead_low | >= 0.5 ns | 0.7172 | 0.8383 | 0.6389 | schematic |
-| clock_early_lead_high | <= 1 ns | 0.7185 | 0.8384 | 0.6391 | schematic |
-| phase_swap | <= 0 | 0 | 0 | 0 | schematic |
-| bootstrap_on_resistance | <= 150 ohm | 106.4 | 104.1 | 114 | schematic |
-| bootstrap_stress | <= 1.95 V | 1.827 | 1.87 | 1.921 | schematic |
-| comparator_hold | <= 0.2 V | 0.0144 | 0.0138 | 0.01374 | configured |
-| comparator_offset_ss_cold, 30 samples, sigma | <= 6 mV |  | 2.342 (sigma of 30 samples) |  | configured |
-| comparator_offset_ff_hot, 30 samples, sigma | <= 6 mV |  |  | 2.429 (sigma of 30 samples) | configured |
-| ota_gain_swing | >= 60 dB | 65.81 | 64.22 | 64.99 | schematic |
-| ota_gain_swing_hot_low_supply | >= 60 dB |  | 64.21 (temp=85 vdd=1.71) | 61.99 (temp=85 vdd=1.71) | schematic |
-| ota_offset_s1, 30 samples, sigma | <= 3 mV | 1.485 (sigma of 30 samples) |  |  | schematic |
-| ota_offset_s2, 30 samples, sigma | <= 3 mV | 1.523 (sigma of 30 samples) |  |  | schematic |
-| ota_offset_unit, 30 samples, sigma | <= 3 mV | 1.957 (sigma of 30 samples) |  |  | schematic |
-| code_error | <= 0.5 LSB | 0.306 | 0.441 | 0.364 | schematic |
-| pipeline_common_mode | <= 10 mV | 1.758 | 4.045 | 6.607 | schematic |
-| clock_early_lead_cold_high_supply | >= 0.5 ns |  |  | 0.5273 (temp=-40 vdd=1.89) | schematic |
-| clock_early_lead_hot_low_supply | <= 1 ns |  | 0.9466 (temp=85 vdd=1.71) |  | schematic |
-| phase_reset_state | <= 0 | 0 | 0 | 0 | schematic |
-| bootstrap_stress_cold_high_supply | <= 1.95 V |  | 1.924 (temp=-40 vdd=1.89) | 1.918 (temp=-40 vdd=1.89) | schematic |
-| bootstrap_bypass_on_resistance | <= 300 ohm | 216.1 | 213.6 | 251.1 | schematic |
-| settle_common_mode | <= 10 mV | 1.952 | 4.535 | 5.624 | schematic |
-| settle_static_error | <= 1 mV | 0.03833 | 0.8596 | 0.2941 | schematic |
-| comparator_systematic_offset | >= -1 and <= 1 mV | -0.003281 | -0.00206 | 0.006638 | layout |
-| ota_s1_systematic_offset | >= -1 and <= 1 mV | 1.12e-09 | 1.151e-08 | -1.345e-08 | layout |
-| cap_array_ratio_error | <= 0.1 % | 0.01795 | 0.01562 | 0.02076 | layout |
-| cap_array_side_mismatch | <= 0.05 % | 0.0005034 | 0.0004382 | 0.0005823 | layout |
+| sndr_typical, sndr | >= 40 dB | 59.28 | 57.02 | 56.14 | ota_s1, cap_array_s1, comparator |
+| power | <= 14 mW | 4.71 | | | ota_s1, cap_array_s1, comparator |
+| code_error | <= 0.5 LSB | 0.349 | 0.423 | 0.472 | ota_s1, cap_array_s1, comparator |
+| pipeline_common_mode | <= 10 mV | 4.29 | 3.93 | 8.23 | ota_s1, cap_array_s1, comparator |
+| model_sndr_agreement | <= 2 dB | 1.31 | **4.57, unmet** | 0.02 | ota_s1, cap_array_s1, comparator |
+| model_code_agreement | <= 2 LSB | 0.761 | 0.765 | 0.762 | ota_s1, cap_array_s1, comparator |
+| removal_code_error | <= 2 LSB | 0.381 | | | ota_s1, cap_array_s1, comparator |
+| removal_misplaced | <= 0 | 0 | | | ota_s1, cap_array_s1, comparator |
+| sndr_calibrated (model) | >= 45 dB | 52.68 | 52.79 | 52.58 | ota_s1, cap_array_s1, comparator (stage runs) |
+| sfdr_calibrated (model) | >= 52 dB | 79.06 | 78.52 | 79.28 | ota_s1, cap_array_s1, comparator (stage runs) |
+| sndr_nyquist (model, stretch) | >= 50 dB | 52.74 | 52.80 | 52.58 | ota_s1, cap_array_s1, comparator (stage runs) |
+| settling | <= 0.1 % | 0.00988 | 0.0383 | 0.00677 | ota_s1, cap_array_s1, comparator |
+| settle_common_mode | <= 10 mV | 4.92 | 2.68 | 9.06 | ota_s1, cap_array_s1, comparator |
+| settle_static_error | <= 1 mV | 0.0155 | 0.290 | 0.323 | ota_s1, cap_array_s1, comparator |
+| phase_margin | >= 60 deg | 61.19 | 62.10 | 61.44 | ota_s1 |
+| cm_phase_margin | >= 45 deg | 82.55 | 79.77 | 84.32 | ota_s1 |
+| ota_gain_swing | >= 60 dB | 65.52 | 64.01 | 64.59 | ota_s1 |
+| bias_startup | <= 10 us | 0.275 | 0.320 | 0.175 | none |
+| bias_current | <= 2 % | 0.00264 | 0.00240 | 0.00323 | none |
+| strobe_alignment | <= 0.3 ns | 0.106 | 0.0212 | | ota_s1, cap_array_s1, comparator |
+| stage1_offset (`signoff/ota_s1.toml`) | -1 to 1 mV | -0.0024 | -0.0053 | -0.0034 | ota_s1, cap_array_s1 |
+| stage1_offset_common_mode (`signoff/ota_s1.toml`) | <= 10 mV | 4.07 | 1.14 | 8.06 | ota_s1, cap_array_s1 |
 
-The same run gave SFDR 64.51, 61.59 and 62.07 dB at tt, ss_cold and ff_hot, and the pipeline bench took 31.5,
-34.0 and 31.7 minutes there; at tt that includes the removal run of stage 3, which runs beside the record and
-reads its ten-stage codes from it. `signoff/crossings.toml` gave 5.68 mV at sf_cold_high (sf, 1.89 V, -40 C) and
-6.63 mV at fs_hot_low (fs, 1.71 V, 85 C) for `settle_common_mode_crossed` (at most 10 mV). The model and
-calibration logic rows are not built and are listed in `signoff/pending`.
+`signoff/crossings.toml` read 4.56 mV at sf_cold_high and 5.68 mV at fs_hot_low for
+`settle_common_mode_crossed` (at most 10 mV) in the same run. The model bench put stage 1's effective
+sampling instant 1.259, 1.456 and 1.000 ns after the clock's falling edge at tt, ss_cold and
+ff_hot, and stage 2's bypass 0.010 to 0.014 ns after it. It estimated the input-referred noise at
+248, 203 and 294 uV rms with every stage in the path and 322, 263 and 383 uV with stage 1 out. With
+noise off its record read 53.2 dB. The calibration converged in one pass at every corner, after the
+ring's self-calibration, and each model point took 10.3 to 11.7 CPU-minutes. The pipeline bench ran
+54 to 57 minutes a corner on the loaded machine, against 31.5 to 34 minutes on commit 311330a.
 
-The pipeline bench takes its weights from forced-bit runs of each stage kind at the same corner and
-puts a breakpoint every 0.1 ns from 0.5 to 5 ns after every clock edge. Halving that step at ff_hot
-left every bit of the record unchanged, on commit 311330a as before (`doc/step_study.rst`); with the
-former 1 ns step the same corner read 54.3 dB. The largest code error is measured against the input sample fitted to the
-record, so that a dead comparator in stage 8, 9 or 10 fails it.
+The model's SNDR sits near 52.7 dB at every corner, because a stage is out of the path for most of
+the record and the nine-stage quantisation limit is 51.9 dB at full scale. Its code agreement with
+the transistors holds at every corner. The SNDR agreement misses at ss_cold: the two records differ
+by at most 0.77 LSB, and a few late-stage decisions taken differently near their thresholds move
+the SNDR of a 32-sample record by several dB. The row stands in `signoff/pending`.
 
-`make mismatch` ran the whole pipeline with device mismatch at tt, seeds 1 to 3, each stage measured
+`make mismatch` last ran the whole pipeline with device mismatch at tt, seeds 1 to 3, each stage measured
 in place through its own zero, reference and forced-bit inputs in the same transient (commit
 311330a, 37 minutes a seed). SNDR was 58.49, 59.35 and 58.20 dB, the largest code error 0.341,
 0.422 and 0.361 LSB, SFDR 64.5, 66.5 and 62.6 dB. No sample stopped in the model parameter check.
 The stages' output offsets spread from -13.7 to +10.9 mV. The output common mode at the reads was
 off by 13.0, 8.8 and 11.9 mV, so two seeds lie above the 10 mV that the `pipeline_common_mode` row
-holds without mismatch; no row judges the common mode under mismatch. The earlier seeds of commit
+holds without mismatch. The earlier seeds of commit
 0318470, before the CMFB replica and the comparator hold, gave 57.59 to 58.14 dB and at most 10.8 mV.
 
-`make crossings` ran the short benches outside CI at ss and ff with both supply and temperature
+`make crossings` last ran the short benches outside CI at ss and ff with both supply and temperature
 ends, at sf and fs with the same four points, and at ss and ff with resistors and capacitors
 opposite to the transistors. The first run found one failure: the settle bench's output common mode
 reached 14.55 mV at fs, 1.71 V, 85 C and 12.01 mV at sf, 1.89 V, -40 C against 10 mV. The CMFB
@@ -113,15 +98,16 @@ Stage 2 sampled at most 0.044 ns from stage 1 (fs, 1.71 V, 85 C), HD3 stayed at 
 (stage 2 at ff, 1.71 V, 85 C), and the strobe lag reached 0.140 ns (ss, 1.71 V, 85 C), against
 0.1 ns, -65 dBc and 0.3 ns.
 
-CI (`.ci/run`, the command above) ran for 34 min 40 s on 8 cores, within its 45-minute limit but
-above the 30 minutes aimed at, and its peak memory was 16.0 GB in use (15.5 GB above the level before
-the run), within 18 GB. `signoff run -j 6` takes `signoff/arapipecal.toml`, while the four short
-configurations run one job at a time beside it. The three pipeline runs set the wall time. The run
-ended `SIGNOFF OPEN` for `signoff/arapipecal.toml`, with every failing item in `signoff/pending`, and
-`SIGNOFF PASS` for the comparator, the stage 1 OTA, the capacitor array and the crossings
-configuration. Later clean-clone runs on commit 65d820d (documents only) and on commit 6e14a38 (the
-settle bench's figure names) took 35 min 19 s and 36 min 39 s with the same peak memory, verdicts
-and figures.
+The mismatch seeds and the crossings were not rerun on this change's cells (wire estimates, CMFB
+preset and replicas, the faster ota_unit and ota_s1's shorter sinks). The CMFB's own rows now judge
+the output common mode under mismatch (`cmfb_common_mode_*`, 30 samples).
+
+CI (`.ci/run`, the command above) prints its wall time, its peak memory and the run times of every
+bench summed. The clean-clone run of commit 432c0dc cited above was still running when this README
+was written, well past 45 minutes: its three pipeline runs alone took 53.8, 57.2 and 56.2 minutes
+(ff_hot, ss_cold, tt) on the loaded machine, and the model bench 7.0 to 9.8 minutes a point. CI is
+over its 45-minute limit and the runs over the 200 CPU-minutes of review finding R53, and both stand
+in `signoff/pending`. `make jobs` prints the job count, `nproc` less two (five on this machine).
 
 ## Ports of adc_core
 
