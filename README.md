@@ -52,6 +52,16 @@ the runs that made them.
 | bias_startup | <= 10 us | 0.275 | 0.320 | 0.175 | none |
 | bias_current | <= 2 % | 0.00264 | 0.00240 | 0.00323 | none |
 | strobe_alignment | <= 0.3 ns | 0.106 | 0.0212 | | ota_s1, cap_array_s1, comparator |
+| frontend_skew | <= 0.1 ns | 0.0189 | 0.0072 | | ota_s1, cap_array_s1, comparator |
+| frontend_hd3_s1 | <= -65 dBc | -81.91 | -82.60 | | ota_s1, cap_array_s1, comparator |
+| frontend_hd3_s2 | <= -65 dBc | -77.52 | -78.21 | | ota_s1, cap_array_s1, comparator |
+| clock_nonoverlap_low, _high | 1 to 2.5 ns | 1.708 to 1.710 | 2.196 to 2.202 | 1.436 to 1.438 | none |
+| clock_early_lead_low, _high | 0.5 to 1 ns | 0.710 to 0.711 | 0.835 to 0.836 | 0.633 to 0.634 | none |
+| clock_early_lead at the crossings | 0.5 to 1 ns | | 0.884 (temp=85 vdd=1.71) | 0.559 (temp=-40 vdd=1.89) | none |
+| bootstrap_on_resistance | <= 150 ohm | 109.6 | 108.0 | 116.6 | none |
+| bootstrap_bypass_on_resistance | <= 300 ohm | 228.8 | 229.2 | 263.2 | none |
+| bootstrap_stress | <= 1.95 V | 1.827 | 1.857 | 1.921 | none |
+| bootstrap_stress_cold_high_supply | <= 1.95 V | | 1.916 (temp=-40 vdd=1.89) | 1.916 (temp=-40 vdd=1.89) | none |
 | stage1_offset (`signoff/ota_s1.toml`) | -1 to 1 mV | -0.0024 | -0.0053 | -0.0034 | ota_s1, cap_array_s1 |
 | stage1_offset_common_mode (`signoff/ota_s1.toml`) | <= 10 mV | 4.07 | 1.14 | 8.06 | ota_s1, cap_array_s1 |
 
