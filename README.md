@@ -43,6 +43,8 @@ the runs that made them.
 | sndr_calibrated (model) | >= 45 dB | 52.68 | 52.79 | 52.58 | ota_s1, cap_array_s1, comparator (stage runs) |
 | sfdr_calibrated (model) | >= 52 dB | 79.06 | 78.52 | 79.28 | ota_s1, cap_array_s1, comparator (stage runs) |
 | sndr_nyquist (model, stretch) | >= 50 dB | 52.74 | 52.80 | 52.58 | ota_s1, cap_array_s1, comparator (stage runs) |
+| sndr_calibrated, sfdr_calibrated at 1.71 V and 85 C (model) | >= 45 dB, >= 52 dB | | 52.65, 78.83 | 52.54, 79.03 | ota_s1, cap_array_s1, comparator (stage runs) |
+| cmfb_startup | <= 0.2 us | 0.199 | 0.0997 | | ota_s1, cap_array_s1, comparator |
 | settling | <= 0.1 % | 0.00988 | 0.0383 | 0.00677 | ota_s1, cap_array_s1, comparator |
 | settle_common_mode | <= 10 mV | 4.92 | 2.68 | 9.06 | ota_s1, cap_array_s1, comparator |
 | settle_static_error | <= 1 mV | 0.0155 | 0.290 | 0.323 | ota_s1, cap_array_s1, comparator |
