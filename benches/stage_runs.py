@@ -1,4 +1,3 @@
-import os
 import sys
 from pathlib import Path
 
@@ -9,24 +8,18 @@ sys.path.insert(0, str(ROOT / "model"))
 
 from arapipecal import measure, ngspice  # noqa: E402
 from arapipecal.model import fit_cubic, fit_error, ModelError  # noqa: E402
+sys.path.insert(0, str(ROOT / "benches"))
+from core import (CASES, CLOCK_DELAY, CMFB_START, PERIOD, SAMPLING_STEP_NS, SAMPLING_WINDOW_NS,  # noqa: E402
+                  SOLVER, SUPPLIES, VREF)
 
-PERIOD = 100e-9
-CLOCK_DELAY = 5e-9
-VREF = 0.6
 VCM = 0.9
 TSTEP = "1n"
-SOLVER = ".option klu"
 INCLUDES = [ROOT / "spice/stage.spice"]
 KINDS = ("s1", "s2", "unit")
 LOAD = {"s1": "stage_s2", "s2": "stage_unit", "unit": "stage_unit"}
 
-SAMPLING_STEP_NS = float(os.environ.get("ARAPIPECAL_SAMPLING_STEP_NS", "0.1"))
-SAMPLING_WINDOW_NS = (0.5, 5.0)
-CMFB_START = 0.65
-
 WARMUP = 2
 ROUNDS = 2
-CASES = [("zero", 1), ("zero", 0), ("ref", 1), ("ref", 0)]
 # a forced bit keeps its residue inside the OTA's linear range from just below zero to full scale
 LEVELS = np.linspace(-0.06, 0.62, 5)
 SETTLE_AT = 40e-9
@@ -37,22 +30,6 @@ RAMP_BEFORE = 20e-9
 RAMP_AFTER = 5e-9
 SWAP_PERIODS = 2
 SWAPPED = 0.85
-
-SUPPLIES = """
-vsup vdd_src 0 {vdd}
-rsup vdd_src vdd 0.1
-vcm_src vcm_s 0 0.9
-rcm vcm_s vcm 2
-vrp_src vrp_s 0 1.2
-rrp vrp_s vrefp 2
-vrn_src vrn_s 0 0.6
-rrn vrn_s vrefn 2
-vclk_src clk_s 0 pulse(0 {vdd} %g 1n 1n 49n 100n)
-rclk clk_s clk 50
-vrst_src rst_s 0 pwl(0 {vdd} 20n {vdd} 21n 0)
-rrst rst_s rst 50
-""" % CLOCK_DELAY
-
 
 # The core's clock wire and the ten phase selectors that this deck leaves out load each phase as
 # 140 fF does: at tt p1 falls 0.119 ns later with twelve phase_sel and 100 fF than with two, and
