@@ -40,18 +40,15 @@ cswap_even swap_even 0 10f
 
 * lead_only=1 stops after the first edges that the lead is read on, for the mismatch rows
 .param lead_only=0
-vlead only 0 {lead_only}
-rlead only 0 1k
+.csparam lead_only={lead_only}
 
 .control
-save v(vdd) v(p1) v(p1e) v(p2) v(p2e) v(ps_odd) v(psb_odd) v(pse_odd) v(pa_odd) v(pab_odd) v(swap_odd)
-+ v(ps_even) v(pse_even) v(pa_even) v(swap_even) v(xodd.swapb) v(xeven.swapb) v(only)
-op
-let lead_wanted = v(only) gt 0.5
-set lead_wanted = "$&lead_wanted"
-destroy all
-if $lead_wanted = 1
-  tran 50p 130n
+if lead_only > 0.5
+  * steps of up to 0.5 ns between the edges, with trtol tightened so that the truncation error
+  * still holds them to a few ps at each edge; this read the lead within 0.2 ps of a 50 ps step
+  save v(p1) v(p1e) v(p2) v(p2e)
+  option trtol=0.5
+  tran 50p 118n 0 0.5n
   meas tran fall1 when v(p1)=0.9 fall=1 td=40n
   meas tran fall2 when v(p2)=0.9 fall=1 td=90n
   meas tran fall1e when v(p1e)=0.9 fall=1 td=40n
@@ -64,6 +61,8 @@ if $lead_wanted = 1
   echo "early_lead_max_ns = $&early_lead_max"
   quit
 end
+save v(vdd) v(p1) v(p1e) v(p2) v(p2e) v(ps_odd) v(psb_odd) v(pse_odd) v(pa_odd) v(pab_odd) v(swap_odd)
++ v(ps_even) v(pse_even) v(pa_even) v(swap_even) v(xodd.swapb) v(xeven.swapb)
 tran 50p 1000n
 
 * while rst is high each stage holds its sampling phase, whatever the clock does

@@ -15,9 +15,11 @@ KINDS = {"s1": ("stage_s1", "stage_s2"), "s2": ("stage_s2", "stage_unit"), "unit
 STARTS = ("zero", "supply")
 RAMP_NS = 200
 RESET_NS = 2000
-CLOCK_NS = 1505
+CLOCK_NS = 1805
 STOP_NS = 2310
 READ_DELAY_NS = 40
+# against a 1 ns step the reads moved by at most 0.5 mV (as with 2 ns), and no start-up time changed
+MAX_STEP_NS = 5
 TOLERANCE_MV = 10.0
 
 FIXTURE = f"""
@@ -36,7 +38,8 @@ rrn vrn_s vrefn 2
 vrst_src rst_s 0 pwl(0 0 {RAMP_NS}n {{vdd}} {RESET_NS}n {{vdd}} {RESET_NS + 1}n 0)
 rrst rst_s rst 50
 
-* the clock starts before rst falls: while rst is high every stage holds its sampling phase anyway
+* the clock starts two periods before rst falls: while rst is high every stage holds its sampling
+* phase anyway
 vclk_src clk_s 0 pulse(0 {{vdd}} {CLOCK_NS}n 1n 1n 49n 100n)
 rclk clk_s clk 50
 
@@ -109,7 +112,7 @@ def deck(env, kind, start):
         f".ic v(xd.xota.cmfb)={level} v(xl.xota.cmfb)={level}",
         ".save v(rst) v(p2) v(op) v(on) v(vcm) v(xd.xota.preset)",
         ".option klu",
-        f".tran 0.5n {STOP_NS}n 0 1n",
+        f".tran 0.5n {STOP_NS}n 0 {MAX_STEP_NS}n",
         ".control",
         "set num_threads=1",
         "run",

@@ -1,19 +1,25 @@
 comparator offset, decision delay and output hold near metastability
 .include $ROOT/benches/comparator_fixture.spice
+.csparam mismatch = {MC_MM_SWITCH}
 
 .control
 save v(q) v(qb) v(clk) v(vdd)
 
-* trip point by bisection, to 0.15 uV
+* Bisect the trip point to 0.15 uV for the hold case below. A mismatch sample feeds only the
+* offset row, so it stops at 10 uV and skips the rest.
+let halvings = 18
+if mismatch > 0
+  let halvings = 12
+end
 set lo = -20e-3
 set hi = 20e-3
 let count = 0
-while count < 18
+while count < halvings
   let middle = ($lo + $hi) / 2
   set mid = "$&middle"
   alterparam vdiff = $mid
   reset
-  tran 20p 40n
+  tran 20p 34n
   meas tran qend find v(q) at=33n
   if qend > 0.9
     set hi = $mid
@@ -28,17 +34,19 @@ end
 let offset = threshold * 1000
 echo "offset_mv = $&offset"
 
+if mismatch = 0
+
 * again with the last decision high, for the hold case that repeats it
 alterparam vfirst = 20m
 set lo = -20e-3
 set hi = 20e-3
 let count = 0
-while count < 18
+while count < halvings
   let middle = ($lo + $hi) / 2
   set mid = "$&middle"
   alterparam vdiff = $mid
   reset
-  tran 20p 40n
+  tran 20p 34n
   meas tran qend find v(q) at=33n
   if qend > 0.9
     set hi = $mid
@@ -115,5 +123,7 @@ if excursion > glitch
   let glitch = excursion
 end
 echo "glitch_v = $&glitch"
+
+end
 .endc
 .end

@@ -4,16 +4,16 @@ comparator offset alone, for mismatch samples at the corners that only need it
 .control
 save v(q) v(qb) v(clk) v(vdd)
 
-* trip point by bisection, to 0.15 uV
+* trip point by bisection, to 10 uV
 set lo = -20e-3
 set hi = 20e-3
 let count = 0
-while count < 18
+while count < 12
   let middle = ($lo + $hi) / 2
   set mid = "$&middle"
   alterparam vdiff = $mid
   reset
-  tran 20p 40n
+  tran 20p 34n
   meas tran qend find v(q) at=33n
   if qend > 0.9
     set hi = $mid

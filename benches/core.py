@@ -346,6 +346,9 @@ def core_deck(env, title, periods, controls=None, warmup=2, saves=()):
     outputs = " ".join(f"v(xadc.o{k}p) v(xadc.o{k}n)" for k in range(1, 11))
     spares = " ".join(f"v(xadc.o{s}p) v(xadc.o{s}n)" for s in SPARES)
     extra = f"wrdata spares.txt {spares}" if "spares" in saves else ""
+    clocks = "v(xadc.p1e)" if "clocks" in saves else ""
+    if clocks:
+        extra += f"\nwrdata clocks.txt {clocks}"
     body = f"""{SUPPLIES}
 vinp_src inp_s 0 sin(0.9 {amplitude:.6f} {frequency:.6e} 0 0 0)
 rinp inp_s vinp 50
@@ -355,7 +358,7 @@ rinn inn_s vinn 50
 xadc {ports} adc_core
 {cmfb_start("xadc." + name for name in CORE_STAGES)}
 {sampling_breakpoints(periods)}
-.save {bits} {outputs} {spares if extra else ""} i(vsup)
+.save {bits} {outputs} {spares if "spares" in saves else ""} {clocks} i(vsup)
 {SOLVER}
 .tran {MAX_STEP_NS:g}n {stop * 1e9:.0f}n
 .control
@@ -371,6 +374,13 @@ wrdata outputs.txt {outputs}
     return ngspice.deck(title, env, INCLUDES, body)
 
 
+def p1e_falls(path, samples):
+    """Stage 1's bottom-plate phase p1e falling through vdd / 2 at each sample's falling clock edge."""
+    times, (p1e,) = ngspice.read_wrdata(path, 1)
+    edges = CLOCK_DELAY + np.asarray(samples) * PERIOD + PERIOD / 2
+    return measure.falling_crossings(times, p1e, 0.5 * (p1e.max() + p1e.min()), edges - 1e-9, 6e-9)
+
+
 def input_signal(times):
     """The differential input of the core deck's source, before its 50 ohm resistors."""
     amplitude = VREF * 10 ** (AMPLITUDE_DBFS / 20)
@@ -381,6 +391,13 @@ def input_signal(times):
 def first_strobe_time(warmup):
     """Stage 1's strobe of the first sample of the record."""
     return CLOCK_DELAY + warmup * PERIOD + PERIOD / 2
+
+
+def stage1_residues(path, first_strobe, samples=SAMPLES):
+    """Stage 1's differential residue of each sample 1 ns before stage 2 strobes it."""
+    times, outputs = ngspice.read_wrdata(path, 20)
+    reads = first_strobe + np.arange(samples) * PERIOD + PERIOD / 2 - 1e-9
+    return np.interp(reads, times, outputs[0]) - np.interp(reads, times, outputs[1])
 
 
 def residue_common_mode(path, first_strobe, samples=SAMPLES):

@@ -82,7 +82,7 @@ let samples = 48
 save v(xs1.bsp) v(xs1.bsn) v(xs1.bfp) v(xs1.bfn) v(xs1.xp) v(xs1.xn) v(o1p) v(o1n)
 + v(xs2.bsp) v(xs2.bsn) v(xs2.bfp) v(xs2.bfn) v(xs2.xp) v(xs2.xn) v(o2p) v(o2n)
 + v(b1) v(xs1.pse) v(xs2.pse)
-tran 2n 5.45u
+tran 2n 5.41u
 let held1 = (9 * (v(xs1.bsp) - v(xs1.bsn)) + 10 * (v(xs1.bfp) - v(xs1.bfn))) / 19 - (v(xs1.xp) - v(xs1.xn))
 let held2 = (9 * (v(xs2.bsp) - v(xs2.bsn)) + 10 * (v(xs2.bfp) - v(xs2.bfn))) / 19 - (v(xs2.xp) - v(xs2.xn))
 let middle1 = (v(o1p) + v(o1n)) / 2 - 0.9
@@ -156,7 +156,7 @@ else
     set middle = "$&middle"
     alterparam shift = $middle
     reset
-    tran 1n 210n
+    tran 1n 196n
     meas tran bit_middle find v(b1) at=195n
     let bit_middle = bit_middle gt 0.9
     if bit_middle = $bit_low

@@ -110,7 +110,7 @@ def temperature(env):
 
 
 def simulate(env, work):
-    """Stage decks of the three kinds, two at a time, then their .noise decks."""
+    """Stage decks of the three kinds, then the comparators and the .noise decks."""
     started = []
     try:
         return simulate_in_turn(env, work, started)
@@ -122,22 +122,23 @@ def simulate(env, work):
 
 
 def simulate_in_turn(env, work, started):
+    """One stage deck at a time (stage 1's takes 1.1 GB), so that the bench stays under 1.5 GB."""
     runs = {}
-    first = {kind: stage_runs.start(env, work, kind) for kind in ("s1", "s2")}
-    started += [handle["process"] for handle in first.values()]
-    runs["s2"] = stage_runs.finish(first["s2"])
-    unit = stage_runs.start(env, work, "unit")
-    started.append(unit["process"])
-    runs["s1"] = stage_runs.finish(first["s1"])
+
+    def begin(kind, noise=False):
+        handle = stage_runs.start(env, work, kind, noise=noise)
+        if handle["process"] is not None:
+            started.append(handle["process"])
+        return handle
+
+    for kind in stage_runs.KINDS:
+        runs[kind] = stage_runs.finish(begin(kind))
     comparators = ngspice.start("comparators", comparator_deck(env), work / "comparators")
     started.append(comparators)
-    runs["unit"] = stage_runs.finish(unit)
-    noise = stage_runs.start(env, work, "s1", noise=True)
-    started.append(noise["process"])
+    noise = begin("s1", noise=True)
     ngspice.finish(comparators)
     for kind in ("s2", "unit"):
-        following = stage_runs.start(env, work, kind, noise=True)
-        started.append(following["process"])
+        following = begin(kind, noise=True)
         runs[noise["kind"]].update(stage_runs.finish(noise))
         noise = following
     runs["unit"].update(stage_runs.finish(noise))
@@ -173,8 +174,10 @@ def build(runs, celsius, comparators):
 def record(stages, spares, runs, signal_bin, noise=True):
     amplitude = model.VREF * 10 ** (AMPLITUDE_DBFS / 20)
     signal, _ = model.coherent_sine(SAMPLES, signal_bin, amplitude)
+    bypass = model.bypass_transfer(runs["s1"]["bypass_cubic"], runs["s2"]["sampling_cubic"])
     converter = model.Converter(stages, spares, sampling_delay=runs["s1"]["sampling_delay_ns"] * 1e-9,
-                                bypass_skew=runs["s1"]["bypass_skew_ns"] * 1e-9, noise=noise, seed=NOISE_SEED)
+                                bypass_skew=runs["s1"]["bypass_skew_ns"] * 1e-9, bypass_cubic=bypass,
+                                noise=noise, seed=NOISE_SEED)
     codes, over = converter.run(signal, SAMPLES)
     return converter, codes.astype(float), int(np.sum(over))
 
@@ -200,6 +203,12 @@ def main():
     print(f"sampling_delay_ns = {runs['s1']['sampling_delay_ns']:.4f}")
     print(f"bypass_delay_ns = {runs['s1']['bypass_delay_ns']:.4f}")
     print(f"bypass_skew_ns = {runs['s1']['bypass_skew_ns']:.4f}")
+    bypass = model.bypass_transfer(runs["s1"]["bypass_cubic"], runs["s2"]["sampling_cubic"])
+    print(f"bypass_offset_uv = {bypass[0] * 1e6:.1f}")
+    print(f"bypass_gain_error_ppm = {(bypass[1] - 1) * 1e6:.1f}")
+    print(f"bypass_cubic_uv = {bypass[3] * (model.VREF * 10 ** (AMPLITUDE_DBFS / 20)) ** 3 * 1e6:.1f}")
+    print(f"bypass_fit_error_uv = {runs['s1']['bypass_fit_error'] * 1e6:.2f}")
+    print(f"sampling_fit_error_s2_uv = {runs['s2']['sampling_fit_error'] * 1e6:.2f}")
 
     stages, spares = build(runs, celsius, comparators)
     print(f"noise_estimate_uv = {input_noise(stages) * 1e6:.1f}")

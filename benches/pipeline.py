@@ -64,10 +64,14 @@ def removal_report(record, removal, schedule, stages, vdd, folder):
     print(f"removal_misplaced_samples = {misplaced}")
 
 
-def model_agreement(estimate, stages, delay, samples, work):
-    """The model with noise off on the record's own input, sampled at stage 1's measured instant."""
-    instants = np.array([stage_runs.falling_edge(n) for n in samples]) + delay
-    bits, modelled = model.convert(core.input_signal(instants), stages, noise=False)
+def model_agreement(estimate, stages, instants, first_strobe, work):
+    """The model with noise off on the record's own input, sampled at stage 1's measured instants."""
+    inputs = core.input_signal(instants)
+    first = model.Stage.from_runs(stages[0])
+    modelled_residue = first.residue(inputs, first.decide(inputs))
+    error = (modelled_residue - core.stage1_residues(work / "outputs.txt", first_strobe)) / first.gain
+    print(f"model_input_error_uv = {np.sqrt(np.mean(error ** 2)) * 1e6:.1f}")
+    bits, modelled = model.convert(inputs, stages, noise=False)
     np.savetxt(work / "model_codes.txt", np.column_stack([bits, modelled, estimate]), fmt="%.6g")
     sndr = measure.sndr_db(modelled, core.SIGNAL_BIN)
     print(f"model_sndr_db = {sndr:.3f}")
@@ -104,7 +108,7 @@ def main(in_place, removal_corner, removed_stage):
         controls, reads = None, None
         warmup, title = WARMUP, "arapipecal whole pipeline, coherent record"
     periods = warmup + core.SAMPLES + LATENCY
-    record = ngspice.start("pipeline", core.core_deck(env, title, periods, controls, warmup), work)
+    record = ngspice.start("pipeline", core.core_deck(env, title, periods, controls, warmup, saves=("clocks",)), work)
     if with_removal:
         schedule = removal_schedule(vdd, removed_stage)
         deck = core.core_deck(env, f"arapipecal stage {removed_stage} out and back", removal_periods(schedule),
@@ -141,10 +145,14 @@ def main(in_place, removal_corner, removed_stage):
     print(f"sndr_db = {measure.sndr_db(estimate, core.SIGNAL_BIN):.3f}")
     print(f"sfdr_db = {measure.sfdr_db(estimate, core.SIGNAL_BIN):.3f}")
     print(f"code_error_lsb = {measure.code_error(estimate, core.SIGNAL_BIN, core.LSB):.3f}")
-    if not in_place:
-        print(f"sampling_delay_ns = {kinds['s1']['sampling_delay_ns']:.4f}")
-        model_agreement(estimate, stages, kinds["s1"]["sampling_delay_ns"] * 1e-9, samples, work)
     first_strobe = core.first_strobe_time(warmup)
+    if not in_place:
+        edges = stage_runs.falling_edge(np.array(samples))
+        falls = core.p1e_falls(work / "clocks.txt", samples)
+        print(f"sampling_delay_ns = {kinds['s1']['sampling_delay_ns']:.4f}")
+        print(f"p1e_fall_stage_ns = {kinds['s1']['p1e_fall_ns']:.4f}")
+        print(f"p1e_fall_core_ns = {np.mean(falls - edges) * 1e9:.4f}")
+        model_agreement(estimate, stages, edges + kinds["s1"]["sampling_delay_ns"] * 1e-9, first_strobe, work)
     print(f"common_mode_error_mv = {core.residue_common_mode(work / 'outputs.txt', first_strobe) * 1e3:.3f}")
     print(f"sampling_step_ns = {core.SAMPLING_STEP_NS:g}")
     print(f"power_mw = {figures['power_mw']:.4f}")

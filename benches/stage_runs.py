@@ -16,6 +16,8 @@ VCM = 0.9
 TSTEP = "1n"
 INCLUDES = [ROOT / "spice/stage.spice"]
 KINDS = ("s1", "s2", "unit")
+# the pipeline and model benches run the same stage decks at the same corners; each runs once
+SHARED = ROOT / "build/shared-runs"
 LOAD = {"s1": "stage_s2", "s2": "stage_unit", "unit": "stage_unit"}
 
 WARMUP = 2
@@ -28,23 +30,24 @@ RAMP_SLOPE = 10e6
 RAMP_CENTRE = 0.1
 RAMP_BEFORE = 20e-9
 RAMP_AFTER = 5e-9
-SWAP_PERIODS = 2
+# stage 2's bypass of stage 1's input: one period to swap, then DC levels across the input range.
+# The held value read in the amplify phase carries a term that follows the bit (about 0.2 mV), so no
+# level sits at zero, where the load's own comparator may take either bit.
+BYPASS_LEVELS = np.linspace(-0.58, 0.58, 6)
 SWAPPED = 0.85
 
 # The core's clock wire and the ten phase selectors that this deck leaves out load each phase as
-# 140 fF does: at tt p1 falls 0.119 ns later with twelve phase_sel and 100 fF than with two, and
-# 0.093 and 0.154 ns later with two and 100 or 200 fF.
-CLOCK_LOAD = "\n".join(f"cclock_{phase} {phase} 0 140f" for phase in ("p1", "p1e", "p2", "p2e"))
+# 120 fF does at tt: on the circuits of commit c4cc4e5 stage 1 sampled 1.2765 ns after the clock
+# edge, against 1.2774 ns with them in place of the capacitors and 1.2788 ns in the core on the same
+# ramps (115 fF: 1.2736 ns).
+CLOCK_LOAD = "\n".join(f"cclock_{phase} {phase} 0 120f" for phase in ("p1", "p1e", "p2", "p2e"))
+RAMPS = ("ramp", "bypass_ramp")
+BYPASSED = ("bypass", "bypass_ramp")
 
 
 def falling_edge(period):
     """Half swing of the clock source's falling edge in a period, where odd stages sample."""
     return CLOCK_DELAY + period * PERIOD + PERIOD / 2 + 0.5e-9
-
-
-def sampling_instants(first_period, samples, s1):
-    """Stage 1's effective sampling instants of a record: each falling clock edge plus the measured delay."""
-    return falling_edge(first_period + np.arange(samples)) + s1["sampling_delay_ns"] * 1e-9
 
 
 def rising_edge(period):
@@ -60,8 +63,10 @@ def schedule(kind):
         sign = 1 if bit else -1
         rows += [("level", bit, sign * level) for level in LEVELS]
     if kind == "s1":
-        rows += [("swap", 1, 0.0)] * SWAP_PERIODS
         rows += [("ramp", 1, 1.0), ("ramp", 1, -1.0)]
+        rows += [("swap", 1, 0.0)]
+        rows += [("bypass", 1, level) for level in BYPASS_LEVELS]
+        rows += [("bypass_ramp", 1, 1.0), ("bypass_ramp", 1, -1.0)]
     rows.append(("idle", 1, 0.0))
     return rows
 
@@ -100,7 +105,7 @@ def input_line(kind, rows, sign):
     timing = Timing(kind)
     points, value = [(0.0, VCM)], 0.0
     for period, (mode, _, level) in enumerate(rows):
-        if mode == "ramp":
+        if mode in RAMPS:
             edge = timing.edge(period)
             first = RAMP_CENTRE - level * RAMP_SLOPE * RAMP_BEFORE
             last = RAMP_CENTRE + level * RAMP_SLOPE * RAMP_AFTER
@@ -122,11 +127,12 @@ def controls(kind, rows, vdd):
         series["rmload"] = []
     for period, (mode, bit, _) in enumerate(rows):
         t = timing.change(period)
-        series["zero"].append((t, int(mode == "zero")))
+        # stage 1 holds a zero case while the load bypasses it, as when it is out
+        series["zero"].append((t, int(mode == "zero" or mode in BYPASSED)))
         series["ref"].append((t, int(mode == "ref")))
         series["fval"].append((t, bit))
         if kind == "s1":
-            series["rmload"].append((t, int(mode in ("swap", "ramp"))))
+            series["rmload"].append((t, int(mode == "swap" or mode in BYPASSED)))
     return {key: step_line(value, vdd) for key, value in series.items()}
 
 
@@ -142,7 +148,7 @@ def breakpoints(rows):
     count = int(round((last - first) / step))
     points = ["0 0"]
     for period, (mode, _, _) in enumerate(rows):
-        if mode != "ramp":
+        if mode not in RAMPS:
             continue
         edge = (CLOCK_DELAY + period * PERIOD + PERIOD / 2) * 1e9
         for index in range(count + 1):
@@ -176,13 +182,19 @@ def stage_deck(env, kind):
         load = (f"xload outp outn vcm vcm loadp loadn loadbit {load_phases} 0 0 rst loadswap 0 "
                 f"0 0 0 0 ib2 vcm vrefp vrefn vdd 0 {LOAD[kind]}")
     sources = "\n".join(f"v{key} {key} 0 {line}" for key, line in lines.items())
+    # as in the core: the bypass input of the stage after next and the ring tap, both off
+    off_loads = "xbypass vcm vcm outp outn bypassp bypassn 0 vdd 0 inmux\nxtap outp outn tapp tapn 0 vdd 0 tgate2"
     vectors = ["residue", "middle"]
     lets = ["let residue = v(outp) - v(outn)", "let middle = (v(outp) + v(outn)) / 2"]
     if kind == "s1":
         lets += [f"let held_dut = {held('xdut')}", f"let held_load = {held('xload')}", "let swapped = v(loadswap)"]
-        vectors += ["held_dut", "held_load", "swapped"]
-        saves = ("v(outp) v(outn) v(loadswap) " + " ".join(f"v({i}.{n})" for i in ("xdut", "xload")
+        vectors += ["held_dut", "held_load", "swapped", "v(p1e)"]
+        saves = ("v(outp) v(outn) v(loadswap) v(p1e) " + " ".join(f"v({i}.{n})" for i in ("xdut", "xload")
                                                              for n in ("bsp", "bsn", "bfp", "bfn", "xp", "xn")))
+    elif kind == "s2":
+        lets.append(f"let held_dut = {held('xdut')}")
+        vectors.append("held_dut")
+        saves = "v(outp) v(outn) " + " ".join(f"v(xdut.{n})" for n in ("bsp", "bsn", "bfp", "bfn", "xp", "xn"))
     else:
         saves = "v(outp) v(outn)"
     periods = len(rows)
@@ -196,6 +208,7 @@ xclock clk p1 p1e p2 p2e vdd 0 clock_gen
 xbias vdd 0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 iba ibb bias
 {dut}
 {load}
+{off_loads}
 {sources}
 vfrc frc 0 {vdd}
 .ic v(xdut.xota.cmfb)={CMFB_START}
@@ -266,12 +279,13 @@ def start(env, folder, kind, noise=False):
                 "folder": folder}
     folder = Path(folder) / kind
     text, rows = stage_deck(env, kind)
-    return {"kind": kind, "noise": False, "process": ngspice.start("stage", text, folder), "rows": rows,
+    shared = ngspice.Shared("stage", text, folder, SHARED)
+    return {"kind": kind, "noise": False, "process": shared.process, "shared": shared, "rows": rows,
             "folder": folder}
 
 
 def read_runs(path, kind):
-    columns = 5 if kind == "s1" else 2
+    columns = {"s1": 6, "s2": 3}.get(kind, 2)
     try:
         return ngspice.read_wrdata(path, columns)
     except (OSError, ValueError) as error:
@@ -284,11 +298,23 @@ def at(times, trace, t):
     return float(np.interp(t, times, trace))
 
 
+def transfer(points, name):
+    """Cubic of a held input against the applied level, and its fit error."""
+    x = np.array([p[0] for p in points])
+    y = np.array([p[1] for p in points])
+    try:
+        cubic = fit_cubic(x, y)
+    except ModelError as error:
+        raise ngspice.SimulationError(f"{name}: {error}") from None
+    return cubic, fit_error(x, y, cubic)
+
+
 def analyse(times, traces, rows, kind):
     """Stage figures from the traces of a stage deck."""
     timing = Timing(kind)
     residue, middle = traces[0], traces[1]
     cases, levels, worst_cm, settling = {}, {1: [], 0: []}, 0.0, 0.0
+    sampled, bypassed = [], []
     seen = 0
     for period, (mode, bit, level) in enumerate(rows):
         read = timing.read(period)
@@ -297,10 +323,14 @@ def analyse(times, traces, rows, kind):
             if seen > len(CASES) * (ROUNDS - 1):
                 cases[(mode, bit)] = at(times, residue, read)
                 worst_cm = max(worst_cm, abs(at(times, middle, read) - VCM))
+        elif mode == "bypass":
+            bypassed.append((level, at(times, traces[3], read), at(times, traces[4], read)))
         elif mode == "level":
             final = at(times, residue, read)
             early = at(times, residue, timing.edge(period) + SETTLE_AT)
             levels[bit].append((level, final))
+            if kind == "s2" and level * (1 if bit else -1) > 0:
+                sampled.append((level, at(times, traces[2], read)))
             worst_cm = max(worst_cm, abs(at(times, middle, read) - VCM))
             settling = max(settling, abs(early - final))
     try:
@@ -319,34 +349,47 @@ def analyse(times, traces, rows, kind):
         worst_fit = max(worst_fit, fit_error(x, r, cubic[sign]))
     params.update(cubic=cubic, settling_error=settling, common_mode_error=worst_cm, fit_error=worst_fit,
                   levels={sign: levels[bit] for bit, sign in ((1, 1), (0, -1))})
+    if kind == "s2":
+        params["sampling_cubic"], params["sampling_fit_error"] = transfer(sampled, "s2 sampling")
     if kind == "s1":
+        if not bypassed or min(swap for _, _, swap in bypassed) < SWAPPED:
+            raise ngspice.SimulationError("stage s1: the stage 2 load did not bypass stage 1 at its levels")
+        params["bypass_cubic"], params["bypass_fit_error"] = transfer(
+            [(level, value) for level, value, _ in bypassed], "stage 2 bypass")
         instants = {}
-        for name, trace in (("dut", traces[2]), ("load", traces[3])):
-            ramps = [(level, at(times, trace, timing.read(period)))
-                     for period, (mode, _, level) in enumerate(rows) if mode == "ramp"]
+        for name, mode_read, trace in (("dut", "ramp", traces[2]), ("load", "bypass_ramp", traces[3])):
+            periods = [period for period, row in enumerate(rows) if row[0] == mode_read]
+            ramps = [(rows[period][2], at(times, trace, timing.read(period))) for period in periods]
             up = [h for slope, h in ramps if slope > 0]
             down = [h for slope, h in ramps if slope < 0]
             if len(up) != 1 or len(down) != 1:
-                raise ngspice.SimulationError("stage s1: the ramp cases are missing")
+                raise ngspice.SimulationError(f"stage s1: the {mode_read} cases are missing")
             instants[name] = (up[0] - down[0]) / (2 * RAMP_SLOPE)
-        swapped = [at(times, traces[4], timing.read(period))
-                   for period, (mode, _, _) in enumerate(rows) if mode == "ramp"]
-        if min(swapped) < SWAPPED:
-            raise ngspice.SimulationError("stage s1: the stage 2 load did not swap onto stage 1's phase")
+            swapped = [at(times, traces[4], timing.read(period)) for period in periods]
+            if (min(swapped) < SWAPPED) if name == "load" else (max(swapped) >= SWAPPED):
+                raise ngspice.SimulationError(f"stage s1: the load is on the wrong phase in its {mode_read} cases")
         params["sampling_delay_ns"] = instants["dut"] * 1e9
         params["bypass_delay_ns"] = instants["load"] * 1e9
         params["bypass_skew_ns"] = (instants["load"] - instants["dut"]) * 1e9
+        edges = np.array([timing.edge(period) for period, row in enumerate(rows) if row[0] == "ramp"])
+        p1e = traces[5]
+        try:
+            falls = measure.falling_crossings(times, p1e, 0.5 * (p1e.max() + p1e.min()), edges - 2e-9, 6e-9)
+        except measure.MeasureError as error:
+            raise ngspice.SimulationError(f"stage s1: p1e: {error}") from None
+        params["p1e_fall_ns"] = float(np.mean(falls - edges)) * 1e9
     return params
 
 
 def finish(handle):
     """Figures of a started deck; raises ngspice.SimulationError on any failure or missing figure."""
-    figures = ngspice.finish(handle["process"])
     kind = handle["kind"]
     if handle["noise"]:
+        figures = ngspice.finish(handle["process"])
         key = f"ota_noise_{kind}_uv"
         if key not in figures or not np.isfinite(figures[key]) or figures[key] <= 0:
             raise ngspice.SimulationError(f".noise of {kind} printed no output noise")
         return {"ota_noise": figures[key] * 1e-6}
+    handle["shared"].finish()
     times, traces = read_runs(handle["folder"] / "runs.txt", kind)
     return analyse(times, traces, handle["rows"], kind)

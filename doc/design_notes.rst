@@ -458,11 +458,39 @@ CMFB, wire loads and clocks
        narrow devices.
      - Delay stages 1 to 3 at minimum length, lead stages 5/2.5 um at L = 0.63 um, driven by the
        minimum stage 3. Of eight sizings the kept one gave 0.559 to 0.884 ns (spread 1.58). A 15 %
-       margin at both ends needs a spread of 1.48 or less, so the margin is 12 %
-       (``signoff/pending``).
+       margin at both ends needs a spread of 1.48 or less, so the margin was 12 %.
+   * - With wire estimates the inverter-chain lead spanned 0.559 to 0.884 ns, 12 % inside its
+       window against the 15 % of review R40 (attempt 1). A poly-resistor RC delay (attempt 2)
+       reached 0.363 ns at ss with resistors low; a low-threshold early branch (attempt 3a)
+       0.911 ns at ss, 1.71 V, -40 C.
+     - An inverter's delay spreads 1.58 to 1.85 between ff, 1.89 V, -40 C and ss, 1.71 V, 85 C; the
+       resistor alone spreads 1.42 over its own corners, independent of the transistors; the
+       low-threshold branch moves with temperature rather than with supply and process.
+     - The lead is the difference of two branches from one 1/2 um tap: a late branch of 1/2 um
+       stages into 3.9/2 um NMOS and 7.8/2 um PMOS gate capacitors, and an early branch of two
+       stacked 0.42/0.84 um stages at L = 0.18 um. It spans 0.612 to 0.823 ns (spread 1.35, 22 %
+       and 18 % margin) with non-overlap 1.43 to 2.27 ns. The stacked devices raise the 30-sample
+       sigma of the lead to 0.039 ns at ss, 1.71 V, 85 C (0.006 to 0.008 ns before); every sample
+       meets its row. The sampling edges moved 0.11 to 0.13 ns later at tt.
    * - An LVS mismatch in ota_s1 after the preset circuit was drawn.
      - A riser off the 5 nm grid lost its via2 cut and opened a net.
      - ``riser`` in ``layout/stage1.tcl`` snaps its x to the grid.
+   * - Mirroring ota_s1's routing channels (review R47) moved stage 1's output common-mode error
+       at tt from -4.07 mV to +5.72 mV; other first layouts read -7.18 and -5.16 mV.
+     - Clock wiring ran beside the CMFB nets: the preset block's phsb track faced vbref 3 um away
+       for about 300 um (7.1 fF), and the phs and pha channels ran beside the refr and cmfb
+       channels (0.84 and 0.92 fF). The switched-capacitor CMFB turns femtofarads of clock
+       coupling into millivolts of output common mode.
+     - The clock channels run outermost, past the supplies (2.68 mV), phsb leaves under vdd
+       (vbref to phsb 0.20 fF) and pha's track moved away from ib (ib to pha 3.6 fF): 1.84 mV at
+       tt, 5.36 mV at ff_hot (8.06 before) and 2.31 mV at ss_cold.
+   * - outp and outn of ota_s1 saw 10.1 and 18.0 fF to vcm and 4.55 and 1.27 fF to phsb.
+     - Single risers near the centre of the switch block and the phs inverter's drain strap sat
+       over one output's strap.
+     - Risers of nets outside the pairs are drawn in mirror-image pairs and the inverter sits in the
+       preset block. The outputs' couplings to every net agree within 0.14 fF, their totals within
+       0.04 fF (1.08 fF before). Dummies guard both ends of every row that ends in a bias
+       reference.
 
 Model and benches
 -----------------
@@ -498,8 +526,34 @@ Model and benches
    * - In the clean-clone run of commit 432c0dc the model's SNDR on the pipeline's own input read
        61.58 dB at ss_cold against 57.02 dB for the transistors (2 dB allowed), while the largest
        code difference was 0.77 LSB at every corner.
-     - Not found yet. The differences are a few codes of about twice stage 10's weight, as from
-       late-stage decisions taken differently near their thresholds, and a 32-sample record's SNDR
-       moves by several dB with them (review R4). The model gives every unit stage the parameters of
-       one unit stage deck.
-     - Open (``signoff/pending``).
+     - Stage 1's residues in the core, referred to the input, differed from the model's by 174 to
+       197 uV rms at all three corners, and stages 2 to 10 added nothing to it. A least-squares fit
+       of that difference to the input's slope gave 17 to 20 ps: the core sampled later than the
+       stage deck said. The stage deck had measured stage 1's instant on ramps during which stage 2
+       bypassed it and sampled the same input on the same edge, which moved stage 1's instant 36 ps
+       early; and its phases carried 140 fF, 11 ps too slow for p1e. A core deck with the same ramps
+       read 1.2788 ns at tt, the old stage deck 1.2594 ns.
+     - Stage 1's instant is measured with stage 2 on its own phase, and stage 2's bypass instant on
+       two more ramps with stage 1 in a zero case, as when it is out. Each phase carries 120 fF:
+       stage 1 then samples at 1.2765 ns at tt, against 1.2774 ns with the core's ten other phase
+       selectors and clock wires in the deck (which took 2.5 times as long) and 1.2788 ns in the
+       core. The pipeline
+       bench prints the remaining difference as ``model_input_error_uv`` (row at 20 uV, the plan's
+       budget). A pipeline run at ss_cold on the changed bench (``signoff sim
+       signoff/arapipecal.toml pipeline --corner ss_cold``) read an SNDR difference of 0 dB and
+       no code difference; the residue difference fell to 64 uV, which a fit splits into the model
+       sampling 4.4 ps early, a gain term of 6e-5 and a cubic term, leaving 12 uV
+       (``signoff/pending``).
+   * - Cutting the frontend bench's warm-up from six periods to two (review R53) left tt unchanged,
+       but at ss_cold the samples two to four periods after rst lay up to 424 uV off the settled
+       sine, about ten times the 46 uV third harmonic that the rows measure.
+     - At -40 C the stages still settle for about five periods after reset, and stage 2 on its
+       bypass is wrong for the first two.
+     - The warm-up stays at six periods; only the tails after the last read were cut. A tt-only
+       check would have passed the shorter deck.
+   * - A 2 ns or 5 ns largest step in the settle bench moved its static error from 0.012 mV to 0.168
+       and 0.270 mV, beyond a tenth of the row's margin.
+     - Each of the five residues moved by tens of microvolts, and the static-error figure adds
+       them.
+     - The step stays at 0.5 ns. The CMFB start-up bench takes a 5 ns largest step, which left its
+       start-up times unchanged at every corner and moved no read by more than 0.4 mV.

@@ -39,8 +39,9 @@ marked *planned* belongs to a part that is not built yet and stands in ``signoff
      - Unmodelled static error moves model-minus-transistor SNDR by more than 2 dB.
      - serious
      - The model takes cubic residue fits and stage 1's sampling transfer from stage runs.
-     - ``tests/test_model.py`` recovers a known cubic; rows ``model_sndr_agreement`` and
-       ``model_code_agreement`` at every corner.
+     - ``tests/test_model.py`` recovers a known cubic; rows ``model_sndr_agreement``,
+       ``model_code_agreement`` and ``model_input_error`` (the plan's 0.02 mV of unmodelled error,
+       from stage 1's residues in the core) at every corner.
    * - R5
      - The pipeline bench runs past the default run limit.
      - serious
@@ -75,8 +76,11 @@ marked *planned* belongs to a part that is not built yet and stands in ``signoff
      - Stage 2 as front end samples on its own early phase.
      - moderate
      - Both input top-plate switches share one input-sampling edge.
-     - ``frontend`` bench rows (see R22); the model carries stage 2's bypass skew from stage 1's
-       stage run. Its distortion is not fed to the model yet (``signoff/pending``).
+     - ``frontend`` bench rows (see R22). Stage 1's stage run holds five DC levels with stage 2
+       bypassing it and stage 1 in a zero case, as when it is out, and two ramps for the bypass
+       skew. The model takes the bypass transfer as the cubic of those levels less stage 2's own
+       sampling transfer from its stage run; the ``model`` bench prints its offset, gain error and
+       cubic term. The dynamic distortion of the path stays with ``frontend_hd3_s2``.
    * - R10
      - A standard PMOS passing vrefp at ss_cold has 0.1 to 0.2 V of overdrive.
      - moderate
@@ -316,10 +320,15 @@ were then read against the plan (R48 to R53).
    * - R40
      - The early lead had 5 % of margin at ff, 1.89 V, -40 C on nodes without wire load.
      - moderate
-     - Wire estimates on the clock generator's delay chain and wider lead stages.
+     - Wire estimates on every node of the delay. The lead is the difference of two branches from
+       one tap: a late branch of 1/2 um stages into gate capacitors and an early branch of stacked
+       0.42/0.84 um stages at L 0.18 um, whose delays move with supply and process in step. It
+       spans 0.612 ns (ff, 1.89 V, -40 C) to 0.823 ns (ss, 1.71 V, 85 C), 22 % and 18 % inside the
+       window (spread 1.35, against 1.58 for the inverter chain). The price is mismatch: the lead's
+       30-sample sigma is up to 0.039 ns (0.006 to 0.008 ns before), and the extreme samples lie
+       4.5 % inside 1 ns and 9.7 % inside 0.5 ns.
      - Clock rows at the two crossings and ``clock_early_lead_mismatch_low`` and ``_high``
-       (30 samples, every sample). The 15 % margin asked is not reached (12 %) and stands in
-       ``signoff/pending``.
+       (30 samples, every sample).
    * - R41
      - Flipping the sign of the offset term in ``measure.encode`` or doubling it in
        ``measure.weights`` left every test passing.
@@ -368,17 +377,22 @@ were then read against the plan (R48 to R53).
      - minor
      - Offset rows at ss_cold and ff_hot; stage 1's load in the OTA bench is stage 2's inmux and
        comparator_hold and stage 3's bypass inmux (stage 2's next stage, a unit stage, holds no
-       comparator input); CLD in stage 10 only; protection device 9/0.35 um. The dummies and
-       mirrored channels are not drawn yet.
+       comparator input); CLD in stage 10 only; protection device 9/0.35 um. Dummies at both
+       ends of every ota_s1 row that ends in a bias reference, and the routing channels beside
+       outp and outn mirrored: their extracted wiring differs by 0.04 fF (1.08 fF before).
      - ``ota_offset_*`` rows at every corner; ``bootstrap_stress_cold_high_supply``;
-       ``ota_s1_layout_matching`` in ``signoff/pending``.
+       ``stage1_offset`` and ``stage1_offset_common_mode`` on the extracted cell; DRC and LVS of
+       ``signoff/ota_s1.toml``.
    * - R48
      - The model had no sampling instant, while the record's input moves up to 5.8 LSB/ns.
      - serious
-     - Stage 1's stage run measures its effective sampling instant on two ramps, and stage 2's
-       bypass skew beside it; the model samples there. The stage deck's clock carries the core's
-       load.
-     - ``model_code_agreement`` at every corner; ``tests/test_model.py``.
+     - Stage 1's stage run measures its effective sampling instant on two ramps with stage 2 on
+       its own phase, as in conversion, and stage 2's bypass instant on two more with stage 1 in a
+       zero case, as when it is out; the model samples there. Measuring both on the same ramps had
+       moved stage 1's instant 36 ps early, and the core sampled 18 to 20 ps later than the model
+       at every corner. The stage deck's phases carry 120 fF, which puts stage 1's instant within
+       1.4 ps of a deck that carries the core's ten other phase selectors and its clock wires.
+     - ``model_code_agreement`` and ``model_input_error`` at every corner; ``tests/test_model.py``.
    * - R49
      - The model rows missed the worst point, fast and slow process at 1.71 V and 85 C.
      - moderate

@@ -95,8 +95,9 @@ proc track_y {segment} {
 # such tracks crossed over at the centre give a differential pair the same neighbours on both
 # sides. Each track runs only as far as its terminals, and metal4 risers join a net's tracks.
 # Gate tracks of the upper row come first, so that gate straps of the two rows never cross.
-# A net named again in a region is a shield, tied past the rows' ends.
-proc place_rows {parent rows regions gap_same gap_other track_pitch} {
+# A net named again in a region is a shield, tied past the rows' ends. In mirrored rows a net
+# outside the pairs gets two risers at mirror-image places, and the supplies join past both ends.
+proc place_rows {parent rows regions gap_same gap_other track_pitch {mirrored 0}} {
     set placed {}
     set extent {}
     set row_end 0.0
@@ -279,6 +280,9 @@ proc place_rows {parent rows regions gap_same gap_other track_pitch} {
         dict set chains $net [list $x $chain]
     }
     set placed_risers {}
+    set taken {{placed x} {
+        expr {[lsearch -exact [lmap other $placed {expr {abs($other - $x) < 0.8}}] 1] >= 0}
+    }}
     foreach net [lsort -command {apply {{a b} {upvar chains chains
             expr {abs([lindex [dict get $chains $a] 0]) < abs([lindex [dict get $chains $b] 0]) ? -1 : 1}}}} \
             [dict keys $chains]] {
@@ -287,16 +291,20 @@ proc place_rows {parent rows regions gap_same gap_other track_pitch} {
         if {$x >= $row_end} {
             set outward 0.9
         }
-        while {abs($x) < 1.55 || [lsearch -exact [lmap other $placed_risers \
-                {expr {abs($other - $x) < 0.8}}] 1] >= 0} {
+        set twins [expr {$mirrored && ![dict exists $home $net]}]
+        while {abs($x) < 1.55 || [apply $taken $placed_risers $x] ||
+                ($twins && [apply $taken $placed_risers [expr {-$x}]])} {
             set x [expr {$x + $outward}]
         }
-        lappend placed_risers $x
-        foreach low [lrange $chain 1 end] high [lrange $chain 0 end-1] {
-            riser $x [track_y $low] [lindex $tracks [lindex [split $low ,] 0] 0] \
-                [track_y $high] [lindex $tracks [lindex [split $high ,] 0] 0]
-            dict lappend reach $low $x
-            dict lappend reach $high $x
+        set places [expr {$twins ? [list $x [expr {-$x}]] : [list $x]}]
+        foreach at $places {
+            lappend placed_risers $at
+            foreach low [lrange $chain 1 end] high [lrange $chain 0 end-1] {
+                riser $at [track_y $low] [lindex $tracks [lindex [split $low ,] 0] 0] \
+                    [track_y $high] [lindex $tracks [lindex [split $high ,] 0] 0]
+                dict lappend reach $low $at
+                dict lappend reach $high $at
+            }
         }
     }
 
@@ -572,7 +580,8 @@ proc cap_array_s1 {} {
 # Stage 1's OTA in four blocks of two rows each, stacked as input pair, pmos, nmos and
 # switches, with the cmfb capacitors below. The outn half of every pair lies left of x = 0
 # and the outp half is its mirror image. Each block's tracks run out to metal4 channels
-# beside the blocks, those of the outp half on the right and all others on the left.
+# beside the blocks in the same order on both sides. A net of a pair leaves on its own side
+# and every other net on both, so that outp and outn cross the same nets in the same layers.
 proc ota_s1 {} {
     set gap_same 0.3
     set gap_other 1.2
@@ -673,16 +682,25 @@ proc ota_s1 {} {
         list $layer $y [expr {$side eq "left" ? [lindex $xs 0] : [lindex $xs end]}]
     }}
 
+    # sides each net leaves on
+    set sides {}
+    dict for {net other} $twin {
+        dict set sides $net [expr {$net in {foldn outn sinkn refrn inp} ? "left" : "right"}]
+    }
+    foreach net {vbn vbpc ib vbref vbnc cmfb vcm phs phsb pha vss vdd} {
+        dict set sides $net {left right}
+    }
+
     # blocks: name, upper row's left half, lower row's left half, tracks, lvt cells, exports
     set blocks {}
 
     # input pair, nine fingers a side as ABABBABAB from the outside with a dummy beyond,
-    # and the tail with its bias diodes
+    # and the tail with its bias diodes between dummies
     set upper {{nfet 6 0.6 vss vss vss}}
     foreach finger {A B A B B A B A B} {
         lappend upper [expr {$finger eq "A" ? {nfet 6 0.6 tail inp foldn} : {nfet 6 0.6 tail inn foldp}}]
     }
-    set lower {{nfet 1.2 0.6 vss vbn vbpc}}
+    set lower {{nfet 1.2 0.6 vss vss vss} {nfet 1.2 0.6 vss vbn vbpc}}
     for {set i 0} {$i < 8} {incr i} {
         lappend lower {nfet 1.2 0.6 vss vbn vbn}
     }
@@ -694,12 +712,13 @@ proc ota_s1 {} {
         gates {inp/inn inn/inp vss vbn}
         below {vss tail vbn vbpc}
     } {nfet 6 0.6 top} {
-        above foldn left above foldp right above vss left above vss right
-        gates inp left gates inn right below vbn left below vbpc left
+        above foldn above foldp above vss gates inp gates inn below vbn below vbpc
     }]
 
-    # fold sources interdigitated with their bias mirrors outside, cascodes below
-    set upper {{pfet 27 0.75 vdd ib vbnc} {pfet 27 0.75 vdd ib vbref} {pfet 27 0.75 vdd ib vbref}}
+    # fold sources interdigitated with their bias mirrors outside, cascodes below, dummies at
+    # the ends
+    set upper {{pfet 27 0.75 vdd vdd vdd} {pfet 27 0.75 vdd ib vbnc} {pfet 27 0.75 vdd ib vbref}
+        {pfet 27 0.75 vdd ib vbref}}
     for {set i 0} {$i < 8} {incr i} {
         lappend upper {pfet 27 0.75 vdd ib vbn}
     }
@@ -707,62 +726,62 @@ proc ota_s1 {} {
     for {set i 0} {$i < 20} {incr i} {
         lappend upper {pfet 27 0.75 vdd ib foldn} {pfet 27 0.75 vdd ib foldp}
     }
-    set lower {{pfet 0.7 0.45 vdd vbpc vbpc}}
+    set lower {{pfet 0.7 0.45 vdd vdd vdd} {pfet 0.7 0.45 vdd vbpc vbpc}}
     for {set i 0} {$i < 24} {incr i} {
         lappend lower {pfet 5.5 0.45 foldn vbpc outn} {pfet 5.5 0.45 foldp vbpc outp}
     }
     lappend blocks [list ota_s1_pmos $upper $lower {
         above {vdd foldn/foldp foldp/foldn ib vbn vbref vbnc}
-        gates {ib vbpc}
+        gates {ib vbpc vdd}
         below {vdd foldn/foldp foldp/foldn outn/outp outp/outn vbpc}
     } {} {
-        above foldn left above foldp right above ib left above vbn left above vbref left
-        above vbnc left above vdd left above vdd right below outn left below outp right
-        below vbpc left
+        above foldn above foldp above ib above vbn above vbref above vbnc above vdd
+        below outn below outp below vbpc
     }]
 
-    # nmos cascodes over the cmfb sinks, interdigitated
-    set upper {{nfet 0.6 1.5 vss vbnc vbnc}}
+    # nmos cascodes over the cmfb sinks, interdigitated, the cmfb reference and dummies outside
+    set upper {{nfet 0.6 1.5 vss vss vss} {nfet 0.6 1.5 vss vbnc vbnc}}
     for {set i 0} {$i < 10} {incr i} {
         lappend upper {nfet 3.2 0.6 sinkn vbnc outn} {nfet 3.2 0.6 sinkp vbnc outp}
     }
-    set lower {{nfet 4.5 0.9 vss vbref vbref} {nfet 4.5 0.9 vss vbref vbref}}
+    set lower {{nfet 4.5 0.9 vss vss vss} {nfet 4.5 0.9 vss vbref vbref} {nfet 4.5 0.9 vss vbref vbref}}
     for {set i 0} {$i < 10} {incr i} {
         lappend lower {nfet 4.5 0.9 vss cmfb sinkn} {nfet 4.5 0.9 vss cmfb sinkp}
     }
     lappend blocks [list ota_s1_nmos $upper $lower {
         above {vss outn/outp outp/outn sinkn/sinkp sinkp/sinkn vbnc}
-        gates {vbnc cmfb vbref}
+        gates {vbnc cmfb vbref vss}
         below {vss sinkn/sinkp sinkp/sinkn vbref}
     } {} {
-        above outn left above outp right above vbnc left above vss left above vss right
-        gates cmfb left below vbref left
+        above outn above outp above vbnc above vss gates cmfb below vbref
     }]
 
-    # output reset gates, cmfb switches and the phs inverter on the centre line
+    # output reset gates and cmfb switches
     set upper {{pfet 16 0.4 vcm phsb outn} {pfet 16 0.4 vcm phsb outn}}
     set lower {{nfet 0.5 0.16 vbref phs refrn} {nfet 0.5 0.16 cmfb pha refrn} {nfet 16 0.16 vcm phs outn}}
     lappend blocks [list ota_s1_switch $upper $lower {
-        above {vdd outn/outp vcm phsb}
+        above {vdd outn/outp vcm}
         gates {phsb phs pha}
-        below {vss outn/outp vcm refrn/refrp cmfb vbref phsb}
+        below {vss outn/outp vcm refrn/refrp cmfb vbref}
     } {pfet 16 0.4 top nfet 0.5 0.16 bottom nfet 16 0.16 bottom} {
-        above outn left above outp right above vcm left above vdd left above vdd right
-        gates phs left gates pha left below refrn left below refrp right below cmfb left
-        below vbref left below vss left below vss right
+        above outn above outp above vcm above vdd gates phsb gates phs gates pha below refrn
+        below refrp below cmfb below vbref below vss
     }]
 
-    # clock-loss detector and cmfb preset, one of each on the centre line
+    # clock-loss detector, cmfb preset and the phs inverter, one of each on the centre line.
+    # The inverter stays out of the switch rows, where its drain would sit nearer one output.
+    # phsb leaves under vdd, which shields it from the vbref track of the switches above, and
+    # pha leaves away from ib.
     set upper {{pfet 1 1.8 vdd ib lost} {pfet 1 1.5 vdd lost vdd} {pfet 2 0.15 vdd lost lostb}
-        {pfet 1 0.15 vdd lostb preset}}
+        {pfet 1 0.15 vdd lostb preset} {pfet 1.2 0.16 vdd phs phsb}}
     set lower {{nfet 0.5 0.8 vss lost lostb} {nfet 0.5 0.15 vss pha lost} {nfet 0.5 0.15 vss lostb preset}
-        {nfet 0.5 0.16 vbref preset cmfb}}
+        {nfet 0.5 0.16 vbref preset cmfb} {nfet 0.6 0.16 vss phs phsb}}
     lappend blocks [list ota_s1_preset $upper $lower {
-        above {vdd lost lostb preset}
-        gates {ib pha lost lostb preset}
-        below {vss lost lostb preset vbref cmfb}
+        above {phsb vdd lost lostb preset}
+        gates {ib lost lostb pha preset phs}
+        below {vss phsb lost lostb preset vbref cmfb}
     } {nfet 0.5 0.16 bottom} {
-        gates ib left gates pha left below vbref left below cmfb left above vdd left below vss left
+        gates ib gates pha gates phs above phsb below vbref below cmfb above vdd below vss
     }]
 
     # draw the blocks, stacked downwards with 3 um between them
@@ -773,17 +792,14 @@ proc ota_s1 {} {
     set points {}
     foreach block $blocks {
         lassign $block name upper lower regions lvt exports
-        if {$name eq "ota_s1_switch"} {
-            set upper [concat $upper {{pfet 1.2 0.16 vdd phs phsb}} [apply $mirror $upper $twin]]
-            set lower [concat $lower {{nfet 0.6 0.16 vss phs phsb}} [apply $mirror $lower $twin]]
-        } elseif {$name eq "ota_s1_preset"} {
-        } else {
+        if {$name ne "ota_s1_preset"} {
             set upper [concat $upper [apply $mirror $upper $twin]]
             set lower [concat $lower [apply $mirror $lower $twin]]
         }
         load $name -silent
         box values 0 0 0 0
-        place_rows $name [list $upper $lower] $regions $gap_same $gap_other $track_pitch
+        place_rows $name [list $upper $lower] $regions $gap_same $gap_other $track_pitch \
+            [expr {$name ne "ota_s1_preset"}]
 
         # place_rows draws standard devices; the lvt ones are redrawn in place with the same geometry
         foreach {type w l ring} $lvt {
@@ -815,9 +831,11 @@ proc ota_s1 {} {
         getcell $name child 0 0
 
         lassign [apply $positions [list $upper $lower] $gap_same $gap_other] placed extent
-        foreach {region net side} $exports {
-            lassign [apply $track_end $placed $extent $regions $track_pitch $region $net $side] layer y x
-            dict lappend points $net,$side [list $layer [expr {$y + $offset}] $x]
+        foreach {region net} $exports {
+            foreach side [dict get $sides $net] {
+                lassign [apply $track_end $placed $extent $regions $track_pitch $region $net $side] layer y x
+                dict lappend points $net,$side [list $layer [expr {$y + $offset}] $x]
+            }
         }
     }
 
@@ -856,12 +874,13 @@ proc ota_s1 {} {
         }
     }
     dict lappend points cmfb,left [list m3 $high 4]
+    dict lappend points cmfb,right [list m3 $high -4]
 
-    # channels, nearest first
-    set order {
-        left {foldn outn inp vbn vbpc ib vbref vbnc cmfb refrn vcm phs pha vss vdd}
-        right {foldp outp inn refrp vss vdd}
-    }
+    # channels, nearest first. The clocks run outermost, past the supplies, because a clock
+    # channel beside cmfb, refrn, refrp or vbref moved the output common mode by several mV.
+    set order {left {foldn outn inp vbn vbpc ib vbref vbnc cmfb refrn vcm vss vdd phs phsb pha}}
+    dict set order right [lmap net [dict get $order left] {
+        expr {[dict exists $twin $net] ? [dict get $twin $net] : $net}}]
     set channel {}
     dict for {side nets} $order {
         set k 0

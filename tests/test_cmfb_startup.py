@@ -84,3 +84,11 @@ def test_preset_still_on_at_a_read_fails():
     released = np.where(times < 720e-9, VDD, 0.0)
     settle, _ = cmfb_startup.settle_time(times, reset, phase, common, VDD, released)
     assert settle == pytest.approx(PERIOD / 2 + 40e-9, abs=1e-9)
+
+
+def test_the_clock_runs_two_periods_before_rst_falls_and_three_reads_follow():
+    falls = [cmfb_startup.CLOCK_NS + 50 + 100 * k for k in range(40)]
+    assert sum(edge < cmfb_startup.RESET_NS for edge in falls) >= 2
+    reads = [edge + 2 + cmfb_startup.READ_DELAY_NS for edge in falls if edge > cmfb_startup.RESET_NS]
+    assert sum(read < cmfb_startup.STOP_NS for read in reads) == 3
+    assert cmfb_startup.MAX_STEP_NS <= 5

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from arapipecal.measure import (MeasureError, align_bits, code_error, common_mode_error, encode,
+from arapipecal.measure import (MeasureError, align_bits, falling_crossings, code_error, common_mode_error, encode,
                                 fit_sine, harmonic_dbc, sampling_skew, sfdr_db, sndr_db,
                                 stage_params, tone_amplitude, weights)
 
@@ -352,3 +352,21 @@ def test_sndr_and_sfdr_fail_on_a_short_record():
         sfdr_db(np.ones(7), 2)
     with pytest.raises(MeasureError):
         sfdr_db(two_tone(1, 0.01), 0)
+
+
+def test_falling_crossings_of_a_clock():
+    t = np.linspace(0, 400e-9, 40001)
+    edges = np.array([55.3e-9, 155.9e-9, 256.1e-9])
+    clock = np.full(t.size, 1.8)
+    for edge in edges:
+        clock = np.minimum(clock, np.clip(1.8 * (t - edge) / -0.2e-9 + 0.9, 0, 1.8) + 1.8 * (t > edge + 40e-9))
+    found = falling_crossings(t, clock, 0.9, edges - 2e-9, 5e-9)
+    assert found == pytest.approx(edges, abs=1e-13)
+    rising = falling_crossings(t, 1.8 - clock, 0.9, edges - 2e-9, 45e-9)
+    assert rising == pytest.approx(edges + 40e-9, abs=2e-11)
+    with pytest.raises(MeasureError):
+        falling_crossings(t, clock, 0.9, [30e-9], 5e-9)
+    with pytest.raises(MeasureError):
+        falling_crossings(t, clock, 0.9, [398e-9], 5e-9)
+    with pytest.raises(MeasureError):
+        falling_crossings(t, clock[:-1], 0.9, edges, 5e-9)

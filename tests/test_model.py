@@ -149,9 +149,10 @@ def test_stage_figures_from_synthetic_runs():
     timing = stage_runs.Timing("s2")
     step, offset, k = 0.539, 0.002, 0.998
     gain = k + step / model.VREF
-    times, residue = [0.0], [0.0]
+    times, residue, held = [0.0], [0.0], [0.0]
     for period, (mode, bit, level) in enumerate(rows):
         sign = 1 if bit else -1
+        sampled = 2e-5 + 0.999 * level - 0.01 * level ** 3 if mode == "level" else 0.0
         if mode == "zero":
             value = -sign * step + offset
         elif mode == "ref":
@@ -163,16 +164,19 @@ def test_stage_figures_from_synthetic_runs():
         read = timing.read(period)
         times += [read - 20e-9, read + 1e-9]
         residue += [value, value]
+        held += [sampled, sampled]
     times = np.array(times)
-    traces = [np.array(residue), np.full(times.size, 0.9)]
+    traces = [np.array(residue), np.full(times.size, 0.9), np.array(held)]
     result = stage_runs.analyse(times, traces, rows, "s2")
+    assert result["sampling_cubic"] == pytest.approx([2e-5, 0.999, 0.0, -0.01], abs=1e-9)
+    assert result["sampling_fit_error"] == pytest.approx(0.0, abs=1e-12)
     assert result["gain"] == pytest.approx(gain, abs=1e-9)
     assert result["dac_step"] == pytest.approx(step, abs=1e-9)
     assert result["offset"] == pytest.approx(offset, abs=1e-9)
     assert result["cubic"][1] == pytest.approx([-step + offset, gain, 0.0, 0.05], abs=1e-9)
     assert result["cubic"][-1] == pytest.approx([step + offset, gain, 0.0, 0.05], abs=1e-9)
     assert result["settling_error"] == pytest.approx(0.0, abs=1e-12)
-    broken = [traces[0][:-5], traces[1][:-5]]
+    broken = [trace[:-5] for trace in traces]
     with pytest.raises(ngspice.SimulationError):
         stage_runs.analyse(times[:-5], broken, rows, "s2")
 
@@ -181,7 +185,7 @@ def test_sampling_instant_from_two_ramps():
     rows = stage_runs.schedule("s1")
     timing = stage_runs.Timing("s1")
     delay = 0.73e-9
-    times, columns = [0.0], [[0.0], [0.9], [0.0], [0.0], [0.0]]
+    times, columns = [0.0], [[0.0], [0.9], [0.0], [0.0], [0.0], [1.8]]
     for period, (mode, bit, level) in enumerate(rows):
         sign = 1 if bit else -1
         read = timing.read(period)
@@ -189,19 +193,28 @@ def test_sampling_instant_from_two_ramps():
         if mode == "level":
             residue = 1.9 * level - sign * 0.54
         held = held_load = 0.0
+        if mode == "bypass":
+            held_load = -3e-5 + 1.001 * level + 0.02 * level ** 3
         if mode == "ramp":
             held = stage_runs.RAMP_CENTRE + level * stage_runs.RAMP_SLOPE * delay + 0.003
+        if mode == "bypass_ramp":
             held_load = stage_runs.RAMP_CENTRE + level * stage_runs.RAMP_SLOPE * (delay + 0.05e-9) - 0.001
-        swapped = 1.8 if mode in ("swap", "ramp") else 0.0
-        times += [read - 20e-9, read + 1e-9]
+        swapped = 1.8 if mode in ("swap", "bypass", "bypass_ramp") else 0.0
+        edge = timing.edge(period)
+        times += [edge - 5e-9, edge + 0.6e-9, edge + 0.8e-9, read - 20e-9, read + 1e-9]
         for column, value in zip(columns, (residue, 0.9, held, held_load, swapped)):
-            column += [value, value]
+            column += [value] * 5
+        columns[5] += [1.8, 1.8, 0.0, 0.0, 1.8]
     result = stage_runs.analyse(np.array(times), [np.array(c) for c in columns], rows, "s1")
     assert result["sampling_delay_ns"] == pytest.approx(0.73, abs=1e-6)
     assert result["bypass_skew_ns"] == pytest.approx(0.05, abs=1e-6)
-    columns[4] = [0.0] * len(columns[4])
-    with pytest.raises(ngspice.SimulationError):
-        stage_runs.analyse(np.array(times), [np.array(c) for c in columns], rows, "s1")
+    assert result["bypass_cubic"] == pytest.approx([-3e-5, 1.001, 0.0, 0.02], abs=1e-9)
+    assert result["p1e_fall_ns"] == pytest.approx(0.7, abs=1e-6)
+    for swapped in (0.0, 1.8):
+        wrong = [list(c) for c in columns]
+        wrong[4] = [swapped] * len(wrong[4])
+        with pytest.raises(ngspice.SimulationError):
+            stage_runs.analyse(np.array(times), [np.array(c) for c in wrong], rows, "s1")
 
 
 def test_background_record_is_short_and_seeded():
@@ -286,3 +299,17 @@ def test_noise_figure_is_read_and_its_absence_fails(tmp_path):
         handle["process"] = FinishedDeck(tmp_path, text)
         with pytest.raises(ngspice.SimulationError):
             stage_runs.finish(handle)
+
+
+def test_bypass_transfer_undoes_stage_2_sampling():
+    sampling = np.array([1e-5, 0.99995, 0.0, -0.0004])
+    bypass = np.array([-4e-5, 1.00008, 0.0, 0.0012])
+    relative = model.bypass_transfer(bypass, sampling)
+    x = np.linspace(-0.55, 0.55, 23)
+    through = np.polynomial.polynomial.polyval(np.polynomial.polynomial.polyval(x, relative), sampling)
+    assert np.max(np.abs(through - np.polynomial.polynomial.polyval(x, bypass))) < 2e-7
+    assert relative[3] == pytest.approx(0.0016, abs=1e-12)
+    with pytest.raises(model.ModelError):
+        model.bypass_transfer(bypass[:3], sampling)
+    with pytest.raises(model.ModelError):
+        model.bypass_transfer(bypass, [0.0, 1.0, np.nan, 0.0])

@@ -122,3 +122,48 @@ def test_finish_fails_on_a_real_failed_measure(tmp_path):
     figures = ngspice.finish(ngspice.start("good", good, tmp_path))
     assert figures["peak_v"] == pytest.approx(1.0, abs=1e-3)
     assert figures["late_v"] == pytest.approx(0.0, abs=0.02)
+
+
+def divider_deck(tmp_path, ohms):
+    include = tmp_path / f"divider_{ohms}.spice"
+    include.write_text(f"* a comment that may differ\nr2 a 0 {ohms}\n")
+    return (f"divider\n.include {include}\nv1 in 0 1\nr1 in a 1k\n.control\nop\n"
+            "let ratio = v(a) / v(in)\necho \"ratio = $&ratio\"\n.endc\n.end\n")
+
+
+def test_deck_key_follows_include_content_not_path(tmp_path):
+    first = divider_deck(tmp_path, "1k")
+    (tmp_path / "other").mkdir()
+    moved = divider_deck(tmp_path / "other", "1k")
+    assert ngspice.deck_key(first) == ngspice.deck_key(moved)
+    (tmp_path / "other" / "divider_1k.spice").write_text("* another comment\nr2 a 0 1k\n")
+    assert ngspice.deck_key(first) == ngspice.deck_key(moved)
+    assert ngspice.deck_key(first) != ngspice.deck_key(divider_deck(tmp_path, "3k"))
+
+
+@needs_ngspice
+def test_shared_deck_runs_once_for_two_benches(tmp_path):
+    text = divider_deck(tmp_path, "3k")
+    store = tmp_path / "store"
+    owner = ngspice.Shared("divider", text, tmp_path / "a", store)
+    waiter = ngspice.Shared("divider", text, tmp_path / "b", store)
+    assert owner.process is not None and waiter.process is None
+    assert owner.finish()["ratio"] == pytest.approx(0.75)
+    assert waiter.finish()["ratio"] == pytest.approx(0.75)
+    assert waiter.process is None
+    assert (tmp_path / "b" / "divider.log").is_file()
+    later = ngspice.Shared("divider", text, tmp_path / "c", store)
+    assert later.process is None and later.finish()["ratio"] == pytest.approx(0.75)
+
+
+@needs_ngspice
+def test_shared_deck_cut_short_runs_again(tmp_path):
+    text = divider_deck(tmp_path, "1k")
+    store = tmp_path / "store"
+    cut = ngspice.Shared("divider", text, tmp_path / "a", store)
+    cut.process.kill()
+    cut.process.wait()
+    cut.lock.close()
+    again = ngspice.Shared("divider", text, tmp_path / "b", store)
+    assert again.process is not None
+    assert again.finish()["ratio"] == pytest.approx(0.5)

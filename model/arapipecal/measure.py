@@ -66,6 +66,27 @@ def read_bit(times, trace, read_times, threshold, name="trace"):
     return np.where(np.interp(read_times, times, trace) > threshold, 1, -1)
 
 
+def falling_crossings(times, trace, level, starts, window):
+    """Time of the first fall through the level within a window after each start, interpolated."""
+    times = _finite("times", times)
+    trace = _finite("trace", trace)
+    starts = _finite("starts", starts)
+    if np.any(np.diff(times) < 0) or trace.shape != times.shape:
+        raise MeasureError("the trace does not match an increasing time axis")
+    found = []
+    for start in starts:
+        inside = np.nonzero((times >= start) & (times <= start + window))[0]
+        if inside.size < 2:
+            raise MeasureError(f"the record does not cover {start * 1e9:.3f} ns")
+        values = trace[inside]
+        falls = np.nonzero((values[:-1] > level) & (values[1:] <= level))[0]
+        if falls.size == 0:
+            raise MeasureError(f"no fall through {level:g} within {window * 1e9:g} ns of {start * 1e9:.3f} ns")
+        k = inside[falls[0]]
+        found.append(times[k] + (trace[k] - level) / (trace[k] - trace[k + 1]) * (times[k + 1] - times[k]))
+    return np.array(found)
+
+
 def align_bits(times, traces, first_strobe, period, samples, threshold):
     """Bits as +1/-1, one row a sample, one column a stage.
 

@@ -108,6 +108,20 @@ class Stage:
         return (1 - self.settling) * level + self.offset + drawn
 
 
+def bypass_transfer(bypass_cubic, sampling_cubic):
+    """Stage 2's input while stage 1 is out, in terms of the input of its own path.
+
+    Stage 2's residue cubic is fitted through its own input path, whose sampling departure N(x) - x
+    it already holds; the bypass held B(x) enters that cubic as N^-1(B(x)) = x + (B(x) - x) - (N(x) - x)
+    to first order.
+    """
+    bypass = np.asarray(bypass_cubic, dtype=float)
+    sampling = np.asarray(sampling_cubic, dtype=float)
+    if bypass.shape != (4,) or sampling.shape != (4,) or not np.all(np.isfinite(np.r_[bypass, sampling])):
+        raise ModelError("a bypass or sampling transfer needs four finite coefficients")
+    return bypass - sampling + np.array([0.0, 1.0, 0.0, 0.0])
+
+
 def estimate_of(stage):
     return {"gain": stage.gain, "dac_step": stage.dac_step, "offset": stage.offset}
 

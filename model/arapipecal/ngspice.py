@@ -1,5 +1,9 @@
+import fcntl
+import hashlib
+import json
 import os
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -68,3 +72,51 @@ def read_wrdata(path, columns):
     if not np.all(np.isfinite(data)):
         raise SimulationError(f"{path} holds a value that is not a number")
     return data[:, 0], [data[:, 2 * k + 1] for k in range(columns)]
+
+
+def deck_key(text):
+    """Hash of a deck's text with each include replaced by its file's content less comment lines."""
+    digest = hashlib.sha256()
+    for line in text.splitlines():
+        if line.lower().startswith(".include "):
+            content = Path(line.split(None, 1)[1].strip()).read_text(errors="replace")
+            line = "\n".join(kept for kept in content.splitlines() if not kept.startswith("*"))
+        digest.update(line.encode() + b"\n")
+    return digest.hexdigest()[:24]
+
+
+class Shared:
+    """A deck that runs once for all the benches of a tree that ask for the same text and includes.
+
+    The first caller takes the lock and runs it in the store; the others wait on the lock and copy
+    its files. Only a run that finished cleanly leaves its figures, so a run cut short is run again.
+    """
+
+    def __init__(self, name, text, folder, store):
+        self.name, self.text, self.folder = name, text, Path(folder)
+        self.place = Path(store) / deck_key(text)
+        self.place.mkdir(parents=True, exist_ok=True)
+        self.lock = open(self.place / "lock", "w")
+        self.process = None
+        try:
+            fcntl.flock(self.lock, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            return
+        if not (self.place / "figures.json").exists():
+            self.process = start(name, text, self.place)
+
+    def finish(self):
+        try:
+            if self.process is None:
+                fcntl.flock(self.lock, fcntl.LOCK_EX)
+                if not (self.place / "figures.json").exists():
+                    self.process = start(self.name, self.text, self.place)
+            if self.process is not None:
+                (self.place / "figures.json").write_text(json.dumps(finish(self.process)))
+            self.folder.mkdir(parents=True, exist_ok=True)
+            for path in self.place.iterdir():
+                if path.name != "lock":
+                    shutil.copy(path, self.folder / path.name)
+            return json.loads((self.place / "figures.json").read_text())
+        finally:
+            self.lock.close()
