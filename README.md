@@ -25,62 +25,67 @@ mdac_s2, mdac_unit, inmux, tgate2 and the routes between cells. The devices are 
 so no transistor figure includes noise. The model's figures include kT/C and OTA noise from the
 `.noise` estimate of each stage kind. Figures are without mismatch unless a sample count is given.
 
-The figures below were printed by one run of `.ci/run` on a clean clone of commit 432c0dc (an empty
+The figures below were printed by one run of `.ci/run` on a clean clone of commit e7c0a70 (an empty
 HOME), read from its bench logs. The mismatch-sample rows of that run are not copied here. Every
-row met its limit in that run except `model_sndr_agreement` at ss_cold and the logic rows, which
-are not built.
+row met its limit in that run except the logic rows, which are not built, and `model_input_error`
+at tt and ss_cold; both stand in `signoff/pending`.
 
 | row | limit | tt | ss_cold | ff_hot | extracted cells |
 |---|---|---|---|---|---|
-| sndr_typical, sndr | >= 40 dB | 59.28 | 57.02 | 56.14 | ota_s1, cap_array_s1, comparator |
-| power | <= 14 mW | 4.71 | | | ota_s1, cap_array_s1, comparator |
-| code_error | <= 0.5 LSB | 0.349 | 0.423 | 0.472 | ota_s1, cap_array_s1, comparator |
-| pipeline_common_mode | <= 10 mV | 4.29 | 3.93 | 8.23 | ota_s1, cap_array_s1, comparator |
-| model_sndr_agreement | <= 2 dB | 1.31 | **4.57, unmet** | 0.02 | ota_s1, cap_array_s1, comparator |
-| model_code_agreement | <= 2 LSB | 0.761 | 0.765 | 0.762 | ota_s1, cap_array_s1, comparator |
+| sndr_typical, sndr | >= 40 dB | 62.96 | 57.62 | 57.89 | ota_s1, cap_array_s1, comparator |
+| power | <= 14 mW | 4.73 | | | ota_s1, cap_array_s1, comparator |
+| code_error | <= 0.5 LSB | 0.272 | 0.437 | 0.390 | ota_s1, cap_array_s1, comparator |
+| pipeline_common_mode | <= 10 mV | 1.74 | 3.52 | 5.31 | ota_s1, cap_array_s1, comparator |
+| model_sndr_agreement | <= 2 dB | 1.59 | 0.10 | 0.31 | ota_s1, cap_array_s1, comparator |
+| model_code_agreement | <= 2 LSB | 0.761 | 0.765 | 0.684 | ota_s1, cap_array_s1, comparator |
+| model_input_error (project row) | <= 20 uV | **24.7, unmet** | **56.1, unmet** | 17.1 | ota_s1, cap_array_s1, comparator |
 | removal_code_error | <= 2 LSB | 0.381 | | | ota_s1, cap_array_s1, comparator |
 | removal_misplaced | <= 0 | 0 | | | ota_s1, cap_array_s1, comparator |
-| sndr_calibrated (model) | >= 45 dB | 52.68 | 52.79 | 52.58 | ota_s1, cap_array_s1, comparator (stage runs) |
-| sfdr_calibrated (model) | >= 52 dB | 79.06 | 78.52 | 79.28 | ota_s1, cap_array_s1, comparator (stage runs) |
-| sndr_nyquist (model, stretch) | >= 50 dB | 52.74 | 52.80 | 52.58 | ota_s1, cap_array_s1, comparator (stage runs) |
-| sndr_calibrated, sfdr_calibrated at 1.71 V and 85 C (model) | >= 45 dB, >= 52 dB | | 52.65, 78.83 | 52.54, 79.03 | ota_s1, cap_array_s1, comparator (stage runs) |
-| cmfb_startup | <= 0.2 us | 0.199 | 0.0997 | | ota_s1, cap_array_s1, comparator |
-| settling | <= 0.1 % | 0.00988 | 0.0383 | 0.00677 | ota_s1, cap_array_s1, comparator |
-| settle_common_mode | <= 10 mV | 4.92 | 2.68 | 9.06 | ota_s1, cap_array_s1, comparator |
-| settle_static_error | <= 1 mV | 0.0155 | 0.290 | 0.323 | ota_s1, cap_array_s1, comparator |
+| sndr_calibrated (model) | >= 45 dB | 52.69 | 52.80 | 52.55 | ota_s1, cap_array_s1, comparator (stage runs) |
+| sfdr_calibrated (model) | >= 52 dB | 77.07 | 79.41 | 79.22 | ota_s1, cap_array_s1, comparator (stage runs) |
+| sndr_nyquist (model, stretch) | >= 50 dB | 52.58 | 52.69 | 52.40 | ota_s1, cap_array_s1, comparator (stage runs) |
+| sndr_calibrated, sfdr_calibrated at 1.71 V and 85 C (model) | >= 45 dB, >= 52 dB | | 52.68, 77.74 | 52.50, 79.04 | ota_s1, cap_array_s1, comparator (stage runs) |
+| cmfb_startup | <= 0.2 us | 0.0989 | 0.0999 | 0.0982 | ota_s1, cap_array_s1, comparator |
+| settling | <= 0.1 % | 0.0150 | 0.0343 | 0.0108 | ota_s1, cap_array_s1, comparator |
+| settle_common_mode | <= 10 mV | 1.90 | 2.74 | 5.30 | ota_s1, cap_array_s1, comparator |
+| settle_static_error | <= 1 mV | 0.0539 | 0.295 | 0.164 | ota_s1, cap_array_s1, comparator |
 | phase_margin | >= 60 deg | 61.19 | 62.10 | 61.44 | ota_s1 |
-| cm_phase_margin | >= 45 deg | 82.55 | 79.77 | 84.32 | ota_s1 |
-| ota_gain_swing | >= 60 dB | 65.52 | 64.01 | 64.59 | ota_s1 |
+| cm_phase_margin | >= 45 deg | 82.80 | 80.31 | 84.85 | ota_s1 |
+| ota_gain_swing | >= 60 dB | 65.52 | 64.01 | 64.60 | ota_s1 |
 | bias_startup | <= 10 us | 0.275 | 0.320 | 0.175 | none |
 | bias_current | <= 2 % | 0.00264 | 0.00240 | 0.00323 | none |
-| strobe_alignment | <= 0.3 ns | 0.106 | 0.0212 | | ota_s1, cap_array_s1, comparator |
-| frontend_skew | <= 0.1 ns | 0.0189 | 0.0072 | | ota_s1, cap_array_s1, comparator |
-| frontend_hd3_s1 | <= -65 dBc | -81.91 | -82.60 | | ota_s1, cap_array_s1, comparator |
-| frontend_hd3_s2 | <= -65 dBc | -77.52 | -78.21 | | ota_s1, cap_array_s1, comparator |
-| clock_nonoverlap_low, _high | 1 to 2.5 ns | 1.708 to 1.710 | 2.196 to 2.202 | 1.436 to 1.438 | none |
-| clock_early_lead_low, _high | 0.5 to 1 ns | 0.710 to 0.711 | 0.835 to 0.836 | 0.633 to 0.634 | none |
-| clock_early_lead at the crossings | 0.5 to 1 ns | | 0.884 (temp=85 vdd=1.71) | 0.559 (temp=-40 vdd=1.89) | none |
+| strobe_alignment | <= 0.3 ns | 0.102 | 0.0198 | 0.107 | ota_s1, cap_array_s1, comparator |
+| frontend_skew | <= 0.1 ns | 0.0166 | 0.0056 | 0.0118 | ota_s1, cap_array_s1, comparator |
+| frontend_hd3_s1 | <= -65 dBc | -81.90 | -82.60 | -79.43 | ota_s1, cap_array_s1, comparator |
+| frontend_hd3_s2 | <= -65 dBc | -77.61 | -77.72 | -75.52 | ota_s1, cap_array_s1, comparator |
+| clock_nonoverlap_low, _high | 1 to 2.5 ns | 1.774 | 2.241 to 2.243 | 1.505 to 1.507 | none |
+| clock_early_lead_low, _high | 0.5 to 1 ns | 0.693 to 0.694 | 0.820 to 0.821 | 0.634 to 0.635 | none |
+| clock_early_lead at the crossings | 0.5 to 1 ns | | 0.823 (temp=85 vdd=1.71) | 0.612 (temp=-40 vdd=1.89) | none |
 | bootstrap_on_resistance | <= 150 ohm | 109.6 | 108.0 | 116.6 | none |
 | bootstrap_bypass_on_resistance | <= 300 ohm | 228.8 | 229.2 | 263.2 | none |
 | bootstrap_stress | <= 1.95 V | 1.827 | 1.857 | 1.921 | none |
 | bootstrap_stress_cold_high_supply | <= 1.95 V | | 1.916 (temp=-40 vdd=1.89) | 1.916 (temp=-40 vdd=1.89) | none |
-| stage1_offset (`signoff/ota_s1.toml`) | -1 to 1 mV | -0.0024 | -0.0053 | -0.0034 | ota_s1, cap_array_s1 |
-| stage1_offset_common_mode (`signoff/ota_s1.toml`) | <= 10 mV | 4.07 | 1.14 | 8.06 | ota_s1, cap_array_s1 |
+| stage1_offset (`signoff/ota_s1.toml`) | -1 to 1 mV | 0.0090 | -0.0008 | 0.0033 | ota_s1, cap_array_s1 |
+| stage1_offset_common_mode (`signoff/ota_s1.toml`) | <= 10 mV | 2.06 | 2.27 | 5.21 | ota_s1, cap_array_s1 |
 
-`signoff/crossings.toml` read 4.56 mV at sf_cold_high and 5.68 mV at fs_hot_low for
-`settle_common_mode_crossed` (at most 10 mV) in the same run. The model bench put stage 1's effective
-sampling instant 1.259, 1.456 and 1.000 ns after the clock's falling edge at tt, ss_cold and
-ff_hot, and stage 2's bypass 0.010 to 0.014 ns after it. It estimated the input-referred noise at
-248, 203 and 294 uV rms with every stage in the path and 322, 263 and 383 uV with stage 1 out. With
-noise off its record read 53.2 dB. The calibration converged in one pass at every corner, after the
-ring's self-calibration, and each model point took 10.3 to 11.7 CPU-minutes. The pipeline bench ran
-54 to 57 minutes a corner on the loaded machine, against 31.5 to 34 minutes on commit 311330a.
+`signoff/crossings.toml` read at most 4.70 mV for `settle_common_mode_crossed` (at most 10 mV) in
+the same run. The model bench put stage 1's effective sampling instant 1.395, 1.630 and 1.126 ns
+after the clock's falling edge at tt, ss_cold and ff_hot, and stage 2's bypass 0.043 to 0.053 ns
+after stage 1's. Stage 1's stage deck measures the instant with stage 2 on its own phase, as in
+conversion, and the bypass with stage 1 in a zero case, as when it is out; its clock phases carry
+120 fF for the core's other phase selectors and wires, and p1e fell within 4.2 ps of the core's at
+each corner. The model takes stage 2's bypass transfer from six DC levels of the same deck: its gain
+error read -41 to +126 ppm at the locked corners. The input-referred noise estimate was 248, 203 and
+293 uV rms with every stage in the path and 322, 263 and 383 uV with stage 1 out. With noise off the
+model's record read 53.0 to 53.2 dB. The calibration converged in one pass at every point. The
+pipeline and model benches share each stage deck that both run at a corner (`build/shared-runs`):
+the first to start it runs it and the other reads its files.
 
 The model's SNDR sits near 52.7 dB at every corner, because a stage is out of the path for most of
-the record and the nine-stage quantisation limit is 51.9 dB at full scale. Its code agreement with
-the transistors holds at every corner. The SNDR agreement misses at ss_cold: the two records differ
-by at most 0.77 LSB, and a few late-stage decisions taken differently near their thresholds move
-the SNDR of a 32-sample record by several dB. The row stands in `signoff/pending`.
+the record and the nine-stage quantisation limit is 51.9 dB at full scale. On the pipeline's own
+input with noise off it agrees with the transistors within 1.59 dB and 0.77 LSB. Its stage 1
+residues differ from the core's by 17 to 56 uV rms referred to the input, over the plan's 20 uV at
+tt and ss_cold.
 
 `make mismatch` last ran the whole pipeline with device mismatch at tt, seeds 1 to 3, each stage measured
 in place through its own zero, reference and forced-bit inputs in the same transient (commit
@@ -111,20 +116,21 @@ Stage 2 sampled at most 0.044 ns from stage 1 (fs, 1.71 V, 85 C), HD3 stayed at 
 0.1 ns, -65 dBc and 0.3 ns.
 
 The mismatch seeds and the crossings were not rerun on this change's cells (wire estimates, CMFB
-preset and replicas, the faster ota_unit and ota_s1's shorter sinks). The CMFB's own rows now judge
-the output common mode under mismatch (`cmfb_common_mode_*`, 30 samples).
+preset and replicas, the faster ota_unit, ota_s1's shorter sinks and drawn dummies, and the clock
+generator's two-branch lead). The CMFB's own rows judge the output common mode under mismatch
+(`cmfb_common_mode_*`, 30 samples) and the lead's rows its mismatch
+(`clock_early_lead_mismatch_*`, 30 samples).
 
-CI (`.ci/run`, the command above) prints its wall time, its peak memory and the run times of every
-bench summed. The clean-clone run of commit 432c0dc took 86 min 22 s on 8 cores with a peak of
-18.5 GB in use (18.0 GB above the level before the run), and its bench runs added up to 419.9
-minutes. Its three pipeline runs took 53.8, 57.2 and 56.2 minutes (ff_hot, ss_cold, tt) on the
-loaded machine. It ended `SIGNOFF FAIL` for `signoff/arapipecal.toml` only because
-`model_sndr_agreement` at ss_cold was not yet in `signoff/pending`, where it now stands with the
-logic rows, the only other failing items (58 of 64 rows met, both planted faults caught), and
-`SIGNOFF PASS` for the comparator, the stage 1 OTA and array, the capacitor array and the crossings.
-CI is over its 45-minute limit, its runs over the 200 CPU-minutes of review finding R53 and its peak
-at the 18 GB cap, and these stand in `signoff/pending`. `make jobs` prints the job count, `nproc`
-less two (five on this machine).
+CI (`.ci/run`, the command above) prints its wall time, its peak memory, the processor time of all
+it started and the run times of every bench summed. The clean-clone run of commit e7c0a70 took
+85 min 17 s on 8 cores with a peak of 16.0 GB in use (15.5 GB above the level before the run). It
+used 433.9 processor minutes, and its bench runs added up to 390.3 minutes. Its three pipeline runs
+took 51.6, 53.9 and 52.1 minutes (ff_hot, ss_cold, tt) on the loaded machine. It ended
+`SIGNOFF OPEN` for `signoff/arapipecal.toml` (59 of 65 rows met, the open ones in
+`signoff/pending`, both planted faults caught) and `SIGNOFF PASS` for the comparator, the stage 1
+OTA and array, the capacitor array and the crossings. CI is over its 45-minute limit and its runs
+over the 200 CPU-minutes of review finding R53, and these stand in `signoff/pending`. `make jobs`
+prints the job count, `nproc` less two (five on this machine).
 
 ## Ports of adc_core
 
@@ -164,7 +170,7 @@ In normal conversion every control input is low.
 | inmux, tgate2 | xschem | stage input multiplexer (normal or bypass; in stage 2 the comparator's only) and ring-bus tap |
 | stage_s1, stage_s2, stage_unit | SPICE | one stage of each kind |
 | adc_core | SPICE | ten stages, two spares as the ring, ring bus, clock generator and bias; stage 10 alone carries the output load capacitor |
-| model | Python (`model/arapipecal/model.py`) | stages as r = G x - s D + o plus a fitted cubic, with capacitor, comparator and OTA mismatch and noise; the ring's self-calibration, each stage's removal, four cases and return, the offset-term correction between path configurations and the 14-bit saturating encoder |
+| model | Python (`model/arapipecal/model.py`) | stages as r = G x - s D + o plus a fitted cubic, stage 2's bypass transfer while stage 1 is out, with capacitor, comparator and OTA mismatch and noise; the ring's self-calibration, each stage's removal, four cases and return, the offset-term correction between path configurations and the 14-bit saturating encoder |
 
 ## Sign-off
 
