@@ -542,8 +542,10 @@ Model and benches
        budget). A pipeline run at ss_cold on the changed bench (``signoff sim
        signoff/arapipecal.toml pipeline --corner ss_cold``) read an SNDR difference of 0 dB and
        no code difference; the residue difference fell to 64 uV, which a fit splits into the model
-       sampling 4.4 ps early, a gain term of 6e-5 and a cubic term, leaving 12 uV
-       (``signoff/pending``).
+       sampling 4.4 ps early, a gain term of 6e-5 and a cubic term, leaving 12 uV. In the
+       clean-clone CI run of commit e7c0a70 the SNDR differences read 1.59, 0.10 and 0.31 dB and
+       the residue differences 24.7, 56.1 and 17.1 uV at tt, ss_cold and ff_hot; the last row stays
+       in ``signoff/pending``.
    * - Cutting the frontend bench's warm-up from six periods to two (review R53) left tt unchanged,
        but at ss_cold the samples two to four periods after rst lay up to 424 uV off the settled
        sine, about ten times the 46 uV third harmonic that the rows measure.
