@@ -393,22 +393,24 @@ def first_strobe_time(warmup):
     return CLOCK_DELAY + warmup * PERIOD + PERIOD / 2
 
 
+def residue_reads(first_strobe, stage, samples=SAMPLES):
+    """Stage k's residue of sample n is read 1 ns before stage k + 1 strobes it (stage counts from 0)."""
+    return first_strobe + np.arange(samples) * PERIOD + (stage + 1) * PERIOD / 2 - 1e-9
+
+
 def stage1_residues(path, first_strobe, samples=SAMPLES):
-    """Stage 1's differential residue of each sample 1 ns before stage 2 strobes it."""
+    """Stage 1's differential residue of each sample as stage 2 takes it."""
     times, outputs = ngspice.read_wrdata(path, 20)
-    reads = first_strobe + np.arange(samples) * PERIOD + PERIOD / 2 - 1e-9
+    reads = residue_reads(first_strobe, 0, samples)
     return np.interp(reads, times, outputs[0]) - np.interp(reads, times, outputs[1])
 
 
 def residue_common_mode(path, first_strobe, samples=SAMPLES):
-    """Worst output common-mode error of stages 1 to 10 as the next stage takes their residues.
-
-    Stage k's residue of sample n is read 1 ns before stage k + 1 strobes it.
-    """
+    """Worst output common-mode error of stages 1 to 10 as the next stage takes their residues."""
     times, outputs = ngspice.read_wrdata(path, 20)
     worst = 0.0
     for stage in range(10):
-        reads = first_strobe + np.arange(samples) * PERIOD + (stage + 1) * PERIOD / 2 - 1e-9
+        reads = residue_reads(first_strobe, stage, samples)
         worst = max(worst, measure.common_mode_error(times, outputs[2 * stage], outputs[2 * stage + 1],
                                                      reads, 0.9))
     return worst

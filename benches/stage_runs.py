@@ -299,7 +299,7 @@ def at(times, trace, t):
 
 
 def transfer(points, name):
-    """Cubic of a held input against the applied level, and its fit error."""
+    """Cubic of (level, value) points, and its fit error."""
     x = np.array([p[0] for p in points])
     y = np.array([p[1] for p in points])
     try:
@@ -340,13 +340,8 @@ def analyse(times, traces, rows, kind):
         raise ngspice.SimulationError(f"stage {kind}: forced-bit cases: {error}") from None
     cubic, worst_fit = {}, 0.0
     for bit, sign in ((1, 1), (0, -1)):
-        x = np.array([p[0] for p in levels[bit]])
-        r = np.array([p[1] for p in levels[bit]])
-        try:
-            cubic[sign] = fit_cubic(x, r)
-        except ModelError as error:
-            raise ngspice.SimulationError(f"stage {kind}: {error}") from None
-        worst_fit = max(worst_fit, fit_error(x, r, cubic[sign]))
+        cubic[sign], error = transfer(levels[bit], f"stage {kind}")
+        worst_fit = max(worst_fit, error)
     params.update(cubic=cubic, settling_error=settling, common_mode_error=worst_cm, fit_error=worst_fit,
                   levels={sign: levels[bit] for bit, sign in ((1, 1), (0, -1))})
     if kind == "s2":
