@@ -275,7 +275,7 @@ Review of the corners work
 The converter with stage 1's OTA, capacitor array and comparator drawn was reviewed again, with a
 clean-clone CI run, the extraction of ota_s1 and the comparator, and whole-pipeline runs at further
 inputs, crossings and mismatch seeds. The work orders for the model, the logic and the datasheet
-were then read against the plan (R48 to R53).
+were then read against the plan (R48 to R53), and the port table against a removal run (R54).
 
 .. list-table::
    :header-rows: 1
@@ -433,3 +433,9 @@ were then read against the plan (R48 to R53).
        alone took about 165 CPU-minutes in the CI run of commit bc933be, so the 200 are out of
        reach while every corner has its record (``signoff/pending``).
      - CI's printed run-time sum.
+   * - R54
+     - The port table gave no timing for rm_k; a fall in stage k's sampling phase corrupts the
+       sample that stage k+1 then takes on its bypass.
+     - moderate
+     - The rm1 to rm10 row states the schedule's timing.
+     - ``removal_code_error`` runs this timing.

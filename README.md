@@ -148,7 +148,7 @@ its 8 minutes a point, and these stand in `signoff/pending`. `make jobs` prints 
 | vcm, vrefp, vrefn | in | 0.9 V, 1.2 V and 0.6 V from the board (Vref = 0.6 V differential) |
 | b1 to b10 | out | stage bits, high for s = +1; stage k resolves a sample (k - 1) half periods after stage 1 |
 | ba, bb | out | bits of spares A and B |
-| rm1 to rm10 | in | removal request of each stage: the next stage takes its bypass, and every later stage swaps phase at the end of its own amplify phase |
+| rm1 to rm10 | in | removal request of each stage: the next stage takes its bypass, and every later stage swaps phase at the end of its own amplify phase. rm_k rises in stage k's sampling phase (p1 for odd k, p2 for even k) and falls in stage k's amplify phase, the core bench's schedule changing it 10 ns after the phase starts; both are halves in which stage k+1 amplifies. A fall in stage k's sampling phase corrupts the sample that stage k+1 is then taking on its bypass. The sample that stage k is taking when rm_k rises is finished by the ring: tap_k and ringld rise with rm_k and stay high for two half periods, so that spare A samples stage k's residue in stage k's amplify phase. Stage 10's residue feeds no stage, so rm10 needs no ring |
 | tap1 to tap10 | in | connects a stage's residue to the ring bus |
 | zero1 to zero10, ref1 to ref10 | in | calibration inputs of each stage: zero input, or Cf at the reference |
 | frc1 to frc10, fval1 to fval10 | in | forced bit of each stage |
