@@ -602,3 +602,10 @@ Model and benches
        them.
      - The step stays at 0.5 ns. The CMFB start-up bench takes a 5 ns largest step, which left its
        start-up times unchanged at every corner and moved no read by more than 0.4 mV.
+   * - In the clean-clone CI run of commit 316bdac the model point at ss_cold ran past its bench's
+       20-minute time-out, so ``sndr_calibrated`` and ``sfdr_calibrated`` had no value there.
+     - It waited 9.6 minutes for a deck slot while the tt and ff_hot points' stage decks ran, and
+       its own decks take about 10 minutes (7.5 for stage 1's at ss_cold); the slots of review R52
+       make the wait part of a point's time.
+     - The model bench's time-out is 30 minutes. A point's run time is still judged by
+       ``model_bench_time`` against 8 minutes.
